@@ -1,0 +1,16 @@
+* huerta-pa packet start from idle
+* The run's own include sets venvelope (idle, then one step to the packet level), tstop and the saved nodes.
+vdd vdd 0 {vdd}
+xpa rfin rfout vdd 0 huerta_pa
+bsource source 0 v=v(envelope)*sin(2*3.14159265358979*2.45e9*time)
+rsource source rfin 50
+xload rfout ant 0 antenna_switch
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 8p $tstop 0 4p
+linearize
+wrdata packet_start.txt $saved
+.endc
+.end

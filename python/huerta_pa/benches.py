@@ -1,0 +1,329 @@
+"""Drive waveforms and figure extraction for the huerta-pa testbenches."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import compression, hierarchy, spectrum, stability, wrdata
+
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+ROOT = Path(__file__).resolve().parents[2]
+PROJECT_SPICE = ("spice/huerta_pa.spice", "spice/passives.spice", "spice/antenna_switch.spice")
+
+# Compression staircase: coarse far below compression, 0.5 dB near it. The top level must sit
+# 3 dB past the input 1 dB point at every corner, or analyse() fails.
+STAIRCASE_DBM = [-10.0, -7.0, -4.0, -1.0, 1.0, 3.0] + [4.0 + 0.5 * step for step in range(23)]
+DWELL_CYCLES = 36
+MEASURE_CYCLES = 8
+RAMP_CYCLES = 2
+PACKET_IDLE_NS = 150.0
+PACKET_CYCLES = 40
+
+
+def open_circuit_amplitude(pin_dbm, ohms=SOURCE_OHMS):
+    """Peak EMF of a source of `ohms` whose available power is pin_dbm."""
+    return math.sqrt(8 * ohms * spectrum.watts(pin_dbm))
+
+
+def staircase(levels_dbm, dwell, ramp, start=0.0):
+    """PWL points (time, EMF amplitude); level k is held from start + k dwell to start + (k+1) dwell."""
+    amplitudes = [open_circuit_amplitude(level) for level in levels_dbm]
+    points = [(start, 0.0), (start + ramp, amplitudes[0])]
+    for index, amplitude in enumerate(amplitudes):
+        end = start + (index + 1) * dwell
+        points.append((end, amplitude))
+        if index + 1 < len(amplitudes):
+            points.append((end + ramp, amplitudes[index + 1]))
+    return points
+
+
+def pwl_line(name, points):
+    body = " ".join(f"{t:.6e} {value:.6f}" for t, value in points)
+    return f"{name} {name[1:]} 0 pwl({body})\n"
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def level_windows(count, dwell):
+    """Measurement window (start, stop) at the end of each level."""
+    return [((k + 1) * dwell - MEASURE_CYCLES * PERIOD, (k + 1) * dwell) for k in range(count)]
+
+
+def level_powers(data, levels, dwell, vdd):
+    pout, pdc = [], []
+    time_s = data["time"]
+    for start, stop in level_windows(len(levels), dwell):
+        pout.append(spectrum.dbm(spectrum.tone_power_w(
+            time_s, data["v(ant)"], FREQUENCY, start, MEASURE_CYCLES, LOAD_OHMS)))
+        pdc.append(-vdd * spectrum.mean_value(time_s, data["i(vdd)"], start, stop))
+    return np.array(pout), np.array(pdc)
+
+
+def window_mean(data, name, start, stop):
+    return spectrum.mean_value(data["time"], data[name], start, stop)
+
+
+def device_stress(data, devices, start, stop):
+    """Largest |Vds| and |Vgd| over every listed MOS between start and stop."""
+    time_s = data["time"]
+    inside = (time_s >= start) & (time_s <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise ValueError(f"too few samples between {start:.3e} and {stop:.3e} s")
+
+    def node(name):
+        if name == "0":
+            return 0.0
+        key = f"v({name})"
+        if key not in data:
+            raise ValueError(f"node {name} was not saved")
+        return data[key][inside]
+
+    vds = vgd = 0.0
+    worst_vds = worst_vgd = ""
+    for device in devices:
+        drain = node(device.drain)
+        across = float(np.max(np.abs(drain - node(device.source))))
+        gate_drain = float(np.max(np.abs(node(device.gate) - drain)))
+        if across > vds:
+            vds, worst_vds = across, device.name
+        if gate_drain > vgd:
+            vgd, worst_vgd = gate_drain, device.name
+    return vds, vgd, worst_vds, worst_vgd
+
+
+# FUNCTION
+
+FUNCTION_LEVELS_DBM = [-10.0, 9.0]
+FUNCTION_DWELL_NS = 14.0
+
+
+def function_post(folder):
+    data = wrdata.read(Path(folder) / "function.txt")
+    dwell = FUNCTION_DWELL_NS * 1e-9
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.0"))
+    pout, _ = level_powers(data, FUNCTION_LEVELS_DBM, dwell, vdd)
+    windows = level_windows(len(FUNCTION_LEVELS_DBM), dwell)
+    low, high = windows
+    vb0 = window_mean(data, "v(xpa.vb0)", *low)
+    v2 = window_mean(data, "v(xpa.v2)", *low)
+    sela_low = window_mean(data, "v(xpa.sela)", *low)
+    sela_high = window_mean(data, "v(xpa.sela)", *high)
+    span = v2 - vb0
+    if span <= 0.05:
+        raise ValueError(f"V2 ({v2:.3f} V) is not above VB0 ({vb0:.3f} V)")
+
+    figure("gain_db", pout[0] - FUNCTION_LEVELS_DBM[0])
+    figure("gain_high_db", pout[1] - FUNCTION_LEVELS_DBM[1])
+    figure("sela_low_v", sela_low)
+    figure("sela_high_v", sela_high)
+    figure("sela_rest_share", abs(sela_low - vb0) / span)
+    figure("sela_high_share", (sela_high - vb0) / span)
+    figure("cell_b_ma", 1e3 * 2 * window_mean(data, "@n.xpa.xb.xmi1.nsg13_hv_nmos[ids]", *low))
+    figure("cell_a_ma", 1e3 * 2 * window_mean(data, "@n.xpa.xa.xmi1.nsg13_hv_nmos[ids]", *low))
+
+
+# COMPRESSION
+
+def _netlist_text(folder):
+    parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
+    parts += [(ROOT / name).read_text() for name in PROJECT_SPICE]
+    return "\n".join(parts)
+
+
+def _run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+    text = Path(log_path).read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line]
+    if result.returncode != 0 or failed:
+        for line in failed:
+            print(f"ngspice: {line}", file=sys.stderr)
+        raise RuntimeError(f"ngspice failed on {deck_path.name}, see {log_path}")
+
+
+def _compose(folder, deck_name, extra):
+    """Header, cells, project SPICE and the bench deck, with the run's own include."""
+    folder = Path(folder)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    body = (ROOT / "benches" / deck_name).read_text()
+    title, rest = body.split("\n", 1)
+    text = [title, header, f".include {os.environ['SIGNOFF_NETLIST']}"]
+    text += [f".include {ROOT / name}" for name in PROJECT_SPICE]
+    text.append(extra)
+    text.append(rest)
+    path = folder / deck_name
+    path.write_text("\n".join(text))
+    return path
+
+
+def compression_command():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    devices = hierarchy.pa_devices(_netlist_text(folder))
+    nodes = set(hierarchy.saved_nodes(devices)) - {"xpa.sela"}
+    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)"] + [hierarchy.voltage(node) for node in sorted(nodes)])
+    dwell = DWELL_CYCLES * PERIOD
+    ramp = RAMP_CYCLES * PERIOD
+    started = time.process_time()
+
+    # STAIRCASE
+    points = staircase(STAIRCASE_DBM, dwell, ramp)
+    stop = len(STAIRCASE_DBM) * dwell
+    extra = pwl_line("venvelope", points)
+    extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
+    deck = _compose(folder, "compression.sp", extra)
+    _run_ngspice(deck, folder / "compression.log")
+    data = wrdata.read(folder / "compression.txt")
+    pout, pdc = level_powers(data, STAIRCASE_DBM, dwell, vdd)
+    stress = []
+    for index in range(len(STAIRCASE_DBM)):
+        start = index * dwell + ramp
+        stress.append(device_stress(data, devices, start, (index + 1) * dwell))
+    vds = np.array([item[0] for item in stress])
+    vgd = np.array([item[1] for item in stress])
+    result = compression.analyse(np.array(STAIRCASE_DBM), pout, pdc, vds, vgd)
+    sela = [window_mean(data, "v(xpa.sela)", *window)
+            for window in level_windows(len(STAIRCASE_DBM), dwell)]
+    sela_ip1db = float(np.interp(result.ip1db_dbm, STAIRCASE_DBM, sela))
+    del data
+
+    # PACKET START
+    # A packet that starts at IP1dB + 3 dB from idle finds G2 high and SelA at VB0, so the
+    # first cycles are taken as well as the settled staircase.
+    packet_dbm = STAIRCASE_DBM[result.stress_level]
+    amplitude = open_circuit_amplitude(packet_dbm)
+    idle = PACKET_IDLE_NS * 1e-9
+    packet_stop = idle + PACKET_CYCLES * PERIOD
+    points = [(0.0, 0.0), (idle, 0.0), (idle + 2 * PERIOD / 8, amplitude), (packet_stop, amplitude)]
+    extra = pwl_line("venvelope", points)
+    extra += f".control\nset tstop={packet_stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
+    deck = _compose(folder, "packet_start.sp", extra)
+    _run_ngspice(deck, folder / "packet_start.log")
+    packet = wrdata.read(folder / "packet_start.txt")
+    packet_vds, packet_vgd, packet_vds_device, packet_vgd_device = device_stress(
+        packet, devices, idle, packet_stop)
+
+    # FIGURES
+    level = result.stress_level
+    figure("gain_db", result.gain_db)
+    figure("ocp1db_dbm", result.ocp1db_dbm)
+    figure("ip1db_dbm", result.ip1db_dbm)
+    figure("gain_flatness_db", result.flatness_db)
+    figure("pae_pct", result.pae_pct)
+    figure("vds_peak_v", max(result.vds_peak_v, packet_vds))
+    figure("vgd_peak_v", max(result.vgd_peak_v, packet_vgd))
+    figure("vds_staircase_v", result.vds_peak_v)
+    figure("vgd_staircase_v", result.vgd_peak_v)
+    figure("vds_packet_v", packet_vds)
+    figure("vgd_packet_v", packet_vgd)
+    figure("stress_level_dbm", STAIRCASE_DBM[level])
+    figure("sela_ip1db_v", sela_ip1db)
+    figure("cpu_s", time.process_time() - started + _child_cpu())
+    worst = max(range(level + 1), key=lambda k: stress[k][0])
+    print(f"worst |Vds| {stress[worst][0]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][2]}; "
+          f"packet start {packet_vds:.3f} V in {packet_vds_device}")
+    worst = max(range(level + 1), key=lambda k: stress[k][1])
+    print(f"worst |Vgd| {stress[worst][1]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][3]}; "
+          f"packet start {packet_vgd:.3f} V in {packet_vgd_device}")
+    for index, pin in enumerate(STAIRCASE_DBM):
+        print(f"level {pin:+6.1f} dBm  pout {pout[index]:+7.2f} dBm  gain {pout[index] - pin:6.2f} dB  "
+              f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V  vds {vds[index]:.2f}  vgd {vgd[index]:.2f}")
+
+
+def _child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+# SPARAM
+
+def sparam_post(folder):
+    folder = Path(folder)
+    worst = {}
+    for state in ("rest", "forced"):
+        data = wrdata.read(folder / f"sparam_{state}.txt")
+        frequency = np.real(data["frequency"])
+        s = np.empty((frequency.size, 4, 4), complex)
+        for row in range(4):
+            for column in range(4):
+                s[:, row, column] = data[f"S_{row + 1}_{column + 1}"]
+        summary = stability.summary(frequency, s)
+        for key, value in summary.items():
+            figure(f"{key}_{state}", value)
+        for key in ("k_min", "k_cm_min"):
+            worst[key] = min(worst.get(key, math.inf), summary[key])
+        for key in ("delta_max", "delta_cm_max"):
+            worst[key] = max(worst.get(key, -math.inf), summary[key])
+    figure("k_min", worst["k_min"])
+    figure("delta_max", worst["delta_max"])
+    figure("k_cm_min", worst["k_cm_min"])
+    figure("delta_cm_max", worst["delta_cm_max"])
+
+
+# BACKOFF
+
+BACKOFF_LEVELS_DBM = [-10.0, -6.0, -3.0, 0.0, 2.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0]
+BACKOFF_DWELL_CYCLES = 30
+
+
+def backoff_envelope():
+    dwell = BACKOFF_DWELL_CYCLES * PERIOD
+    points = staircase(BACKOFF_LEVELS_DBM, dwell, RAMP_CYCLES * PERIOD)
+    stop = len(BACKOFF_LEVELS_DBM) * dwell
+    return pwl_line("venvelope", points) + f".param tstop={stop:.6e}\n"
+
+
+def backoff_post(folder):
+    folder = Path(folder)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.0"))
+    dwell = BACKOFF_DWELL_CYCLES * PERIOD
+    levels = np.array(BACKOFF_LEVELS_DBM)
+    curves = {}
+    for state in ("adaptive", "forced"):
+        data = wrdata.read(folder / f"backoff_{state}.txt")
+        pout, pdc = level_powers(data, BACKOFF_LEVELS_DBM, dwell, vdd)
+        pae = 100 * (spectrum.watts(pout) - spectrum.watts(levels)) / pdc
+        curves[state] = (pout, pae, compression.analyse(levels, pout, pdc))
+    target = curves["adaptive"][2].ocp1db_dbm - 6.0
+    pae = {}
+    for state, (pout, efficiency, _) in curves.items():
+        if np.any(np.diff(pout) <= 0) or not pout[0] <= target <= pout[-1]:
+            raise ValueError(f"{state}: output power does not pass {target:.2f} dBm monotonically")
+        pae[state] = float(np.interp(target, pout, efficiency))
+    figure("pout_backoff_dbm", target)
+    figure("pae_adaptive_pct", pae["adaptive"])
+    figure("pae_forced_pct", pae["forced"])
+    figure("pae_gain_pct", pae["adaptive"] - pae["forced"])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        raise SystemExit("usage: python3 -m huerta_pa.benches function|compression|sparam|backoff [FOLDER]")
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    actions = {
+        "function": lambda: function_post(folder),
+        "compression": compression_command,
+        "sparam": lambda: sparam_post(folder),
+        "backoff": lambda: backoff_post(folder),
+    }
+    if argv[0] not in actions:
+        raise SystemExit(f"unknown bench {argv[0]}")
+    actions[argv[0]]()
+
+
+if __name__ == "__main__":
+    main()

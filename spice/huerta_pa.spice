@@ -1,0 +1,34 @@
+* huerta-pa top level
+
+.subckt huerta_pa RFIN RFOUT VDD VSS
+
+* BIAS
+xdivider VDD VSS vpol v1 v2 vb0 pa_bias_divider
+xadaptive inp inn v1 v2 vb0 sela VDD VSS pa_adaptive_bias
+
+* POWER CELLS
+* VG2 of both cells is tied to VDD.
+xb inp inn outp outn VDD VSS pa_cell_b
+xa inp inn outp outn sela VDD VSS pa_cell_a
+xfeedback inp inn outp outn VSS pa_feedback
+
+* INPUT MATCH
+* 50 ohm to about 200 ohm differential; the centre tap feeds VPOL to cell B's gates.
+xcin RFIN bin cap_cmim w=36.25u l=36.25u
+xbalun_in bin VSS inp inn vpol balun_lumped l_diff=3.084n l_se=1.231n k=0.8
+
+* DRAIN TANK
+* The drain capacitors also short the common-mode second harmonic.
+xcdp outp VSS cap_cmim w=23u l=23u
+xcdn outn VSS cap_cmim w=23u l=23u
+xcoil outp outn VDD coil_ct l_half=2.5n k=0.6
+
+* OUTPUT MATCH
+* High-pass: series cap_cmim, then the balun's differential winding as the shunt inductor.
+* Sized for a 115 ohm differential load line at the drains.
+xcsp outp mp cap_cmim w=19.63u l=19.63u
+xcsn outn mn cap_cmim w=19.63u l=19.63u
+xbalun_out RFOUT VSS mp mn VSS balun_lumped l_diff=9.082n l_se=1.869n k=0.8
+xcout RFOUT VSS cap_cmim w=19.23u l=19.23u
+
+.ends huerta_pa

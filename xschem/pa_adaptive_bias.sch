@@ -1,0 +1,193 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Detector coupling, 0.22 pF
+against about 25 fF of M1 gate} -60 -190 0 0 0.3 0.3 {}
+T {Detector M1, 1 uA a side at rest
+mirrored from the V1 tap} -60 150 0 0 0.3 0.3 {}
+T {Pull-up and envelope filter,
+21 kohm and 0.34 pF (about 7 ns)} -60 490 0 0 0.3 0.3 {}
+T {M2 in its own well at V2. Wide because its gate
+has only V2 less one threshold of headroom.} -60 830 0 0 0.3 0.3 {}
+T {SelA return to VB0, 52 kohm} -60 1170 0 0 0.3 0.3 {}
+T {Discharge device M3. Bulk is tied to drain
+so its source junction clamps SelA.} -60 1510 0 0 0.3 0.3 {}
+T {Estimated wire loads} -60 1850 0 0 0.3 0.3 {}
+N 0 -30 0 -60 {lab=INP}
+C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=INP}
+N 0 30 0 60 {lab=DP}
+C {lab_pin.sym} 0 60 3 0 {name=l2 sig_type=std_logic lab=DP}
+N 200 -30 200 -60 {lab=INN}
+C {lab_pin.sym} 200 -60 1 0 {name=l3 sig_type=std_logic lab=INN}
+N 200 30 200 60 {lab=DN}
+C {lab_pin.sym} 200 60 3 0 {name=l4 sig_type=std_logic lab=DN}
+N 400 -30 400 -60 {lab=V1}
+C {lab_pin.sym} 400 -60 1 0 {name=l5 sig_type=std_logic lab=V1}
+N 400 30 400 60 {lab=DP}
+C {lab_pin.sym} 400 60 3 0 {name=l6 sig_type=std_logic lab=DP}
+N 600 -30 600 -60 {lab=V1}
+C {lab_pin.sym} 600 -60 1 0 {name=l7 sig_type=std_logic lab=V1}
+N 600 30 600 60 {lab=DN}
+C {lab_pin.sym} 600 60 3 0 {name=l8 sig_type=std_logic lab=DN}
+N 80 310 80 280 {lab=G2}
+C {lab_pin.sym} 80 280 1 0 {name=l9 sig_type=std_logic lab=G2}
+N 80 370 80 400 {lab=VSS}
+C {lab_pin.sym} 80 400 3 0 {name=l10 sig_type=std_logic lab=VSS}
+N 40 340 0 340 {lab=DP}
+C {lab_pin.sym} 0 340 0 0 {name=l11 sig_type=std_logic lab=DP}
+N 80 340 170 340 {lab=VSS}
+C {lab_pin.sym} 170 340 0 1 {name=l12 sig_type=std_logic lab=VSS}
+N 340 310 340 280 {lab=G2}
+C {lab_pin.sym} 340 280 1 0 {name=l13 sig_type=std_logic lab=G2}
+N 340 370 340 400 {lab=VSS}
+C {lab_pin.sym} 340 400 3 0 {name=l14 sig_type=std_logic lab=VSS}
+N 300 340 260 340 {lab=DN}
+C {lab_pin.sym} 260 340 0 0 {name=l15 sig_type=std_logic lab=DN}
+N 340 340 430 340 {lab=VSS}
+C {lab_pin.sym} 430 340 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 0 650 0 620 {lab=VDD}
+C {lab_pin.sym} 0 620 1 0 {name=l17 sig_type=std_logic lab=VDD}
+N 0 710 0 740 {lab=G2}
+C {lab_pin.sym} 0 740 3 0 {name=l18 sig_type=std_logic lab=G2}
+N 200 650 200 620 {lab=G2}
+C {lab_pin.sym} 200 620 1 0 {name=l19 sig_type=std_logic lab=G2}
+N 200 710 200 740 {lab=VSS}
+C {lab_pin.sym} 200 740 3 0 {name=l20 sig_type=std_logic lab=VSS}
+N 80 990 80 960 {lab=V2}
+C {lab_pin.sym} 80 960 1 0 {name=l21 sig_type=std_logic lab=V2}
+N 80 1050 80 1080 {lab=SELA}
+C {lab_pin.sym} 80 1080 3 0 {name=l22 sig_type=std_logic lab=SELA}
+N 40 1020 0 1020 {lab=G2}
+C {lab_pin.sym} 0 1020 0 0 {name=l23 sig_type=std_logic lab=G2}
+N 80 1020 170 1020 {lab=V2}
+C {lab_pin.sym} 170 1020 0 1 {name=l24 sig_type=std_logic lab=V2}
+N 0 1330 0 1300 {lab=SELA}
+C {lab_pin.sym} 0 1300 1 0 {name=l25 sig_type=std_logic lab=SELA}
+N 0 1390 0 1420 {lab=VB0}
+C {lab_pin.sym} 0 1420 3 0 {name=l26 sig_type=std_logic lab=VB0}
+N 80 1670 80 1640 {lab=SELA}
+C {lab_pin.sym} 80 1640 1 0 {name=l27 sig_type=std_logic lab=SELA}
+N 80 1730 80 1760 {lab=VB0}
+C {lab_pin.sym} 80 1760 3 0 {name=l28 sig_type=std_logic lab=VB0}
+N 40 1700 0 1700 {lab=VB0}
+C {lab_pin.sym} 0 1700 0 0 {name=l29 sig_type=std_logic lab=VB0}
+N 80 1700 170 1700 {lab=VB0}
+C {lab_pin.sym} 170 1700 0 1 {name=l30 sig_type=std_logic lab=VB0}
+N 0 2010 0 1980 {lab=SELA}
+C {lab_pin.sym} 0 1980 1 0 {name=l31 sig_type=std_logic lab=SELA}
+N 0 2070 0 2100 {lab=VSS}
+C {lab_pin.sym} 0 2100 3 0 {name=l32 sig_type=std_logic lab=VSS}
+N 200 2010 200 1980 {lab=G2}
+C {lab_pin.sym} 200 1980 1 0 {name=l33 sig_type=std_logic lab=G2}
+N 200 2070 200 2100 {lab=VSS}
+C {lab_pin.sym} 200 2100 3 0 {name=l34 sig_type=std_logic lab=VSS}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
+C {ipin.sym} -300 80 0 0 {name=p3 lab=V1}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=V2}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=VB0}
+C {opin.sym} -300 200 0 0 {name=p6 lab=SELA}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CD1
+model=cap_cmim
+w=12u
+l=12u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD2
+model=cap_cmim
+w=12u
+l=12u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD1
+w=0.5u
+l=20u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RD2
+w=0.5u
+l=20u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 340 0 0 {name=M1A
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 340 0 0 {name=M1B
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=RPU
+w=0.5u
+l=40u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cmim.sym} 200 680 0 0 {name=CENV
+model=cap_cmim
+w=15u
+l=15u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 1020 0 0 {name=M2
+l=0.45u
+w=80u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RRET
+w=0.5u
+l=100u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 1700 0 0 {name=M3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 0 2040 0 0 {name=CW1
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 200 2040 0 0 {name=CW2
+model=cparasitic
+C=10f
+spiceprefix=X
+}

@@ -1,0 +1,180 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {VPOL replica of the cell B input device at 1/40
+of its width. The rppd sets about 0.15 mA.} -60 -190 0 0 0.3 0.3 {}
+T {V2 at the same current density as VPOL
+so the full-on bias of cell A tracks cell B} -60 150 0 0 0.3 0.3 {}
+T {V1, 20 uA into 200 um puts the
+detector gate just under threshold} -60 490 0 0 0.3 0.3 {}
+T {VB0, 20 uA into 100 um keeps
+cell A in class C at rest} -60 830 0 0 0.3 0.3 {}
+N 0 -30 0 -60 {lab=VDD}
+C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=VDD}
+N 0 30 0 60 {lab=VPOL}
+C {lab_pin.sym} 0 60 3 0 {name=l2 sig_type=std_logic lab=VPOL}
+N 280 -30 280 -60 {lab=VPOL}
+C {lab_pin.sym} 280 -60 1 0 {name=l3 sig_type=std_logic lab=VPOL}
+N 280 30 280 60 {lab=VSS}
+C {lab_pin.sym} 280 60 3 0 {name=l4 sig_type=std_logic lab=VSS}
+N 240 0 200 0 {lab=VPOL}
+C {lab_pin.sym} 200 0 0 0 {name=l5 sig_type=std_logic lab=VPOL}
+N 280 0 370 0 {lab=VSS}
+C {lab_pin.sym} 370 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
+N 460 -30 460 -60 {lab=VPOL}
+C {lab_pin.sym} 460 -60 1 0 {name=l7 sig_type=std_logic lab=VPOL}
+N 460 30 460 60 {lab=VSS}
+C {lab_pin.sym} 460 60 3 0 {name=l8 sig_type=std_logic lab=VSS}
+N 0 310 0 280 {lab=VDD}
+C {lab_pin.sym} 0 280 1 0 {name=l9 sig_type=std_logic lab=VDD}
+N 0 370 0 400 {lab=V2}
+C {lab_pin.sym} 0 400 3 0 {name=l10 sig_type=std_logic lab=V2}
+N 280 310 280 280 {lab=V2}
+C {lab_pin.sym} 280 280 1 0 {name=l11 sig_type=std_logic lab=V2}
+N 280 370 280 400 {lab=VSS}
+C {lab_pin.sym} 280 400 3 0 {name=l12 sig_type=std_logic lab=VSS}
+N 240 340 200 340 {lab=V2}
+C {lab_pin.sym} 200 340 0 0 {name=l13 sig_type=std_logic lab=V2}
+N 280 340 370 340 {lab=VSS}
+C {lab_pin.sym} 370 340 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 460 310 460 280 {lab=V2}
+C {lab_pin.sym} 460 280 1 0 {name=l15 sig_type=std_logic lab=V2}
+N 460 370 460 400 {lab=VSS}
+C {lab_pin.sym} 460 400 3 0 {name=l16 sig_type=std_logic lab=VSS}
+N 0 650 0 620 {lab=VDD}
+C {lab_pin.sym} 0 620 1 0 {name=l17 sig_type=std_logic lab=VDD}
+N 0 710 0 740 {lab=V1}
+C {lab_pin.sym} 0 740 3 0 {name=l18 sig_type=std_logic lab=V1}
+N 280 650 280 620 {lab=V1}
+C {lab_pin.sym} 280 620 1 0 {name=l19 sig_type=std_logic lab=V1}
+N 280 710 280 740 {lab=VSS}
+C {lab_pin.sym} 280 740 3 0 {name=l20 sig_type=std_logic lab=VSS}
+N 240 680 200 680 {lab=V1}
+C {lab_pin.sym} 200 680 0 0 {name=l21 sig_type=std_logic lab=V1}
+N 280 680 370 680 {lab=VSS}
+C {lab_pin.sym} 370 680 0 1 {name=l22 sig_type=std_logic lab=VSS}
+N 460 650 460 620 {lab=V1}
+C {lab_pin.sym} 460 620 1 0 {name=l23 sig_type=std_logic lab=V1}
+N 460 710 460 740 {lab=VSS}
+C {lab_pin.sym} 460 740 3 0 {name=l24 sig_type=std_logic lab=VSS}
+N 0 990 0 960 {lab=VDD}
+C {lab_pin.sym} 0 960 1 0 {name=l25 sig_type=std_logic lab=VDD}
+N 0 1050 0 1080 {lab=VB0}
+C {lab_pin.sym} 0 1080 3 0 {name=l26 sig_type=std_logic lab=VB0}
+N 280 990 280 960 {lab=VB0}
+C {lab_pin.sym} 280 960 1 0 {name=l27 sig_type=std_logic lab=VB0}
+N 280 1050 280 1080 {lab=VSS}
+C {lab_pin.sym} 280 1080 3 0 {name=l28 sig_type=std_logic lab=VSS}
+N 240 1020 200 1020 {lab=VB0}
+C {lab_pin.sym} 200 1020 0 0 {name=l29 sig_type=std_logic lab=VB0}
+N 280 1020 370 1020 {lab=VSS}
+C {lab_pin.sym} 370 1020 0 1 {name=l30 sig_type=std_logic lab=VSS}
+N 460 990 460 960 {lab=VB0}
+C {lab_pin.sym} 460 960 1 0 {name=l31 sig_type=std_logic lab=VB0}
+N 460 1050 460 1080 {lab=VSS}
+C {lab_pin.sym} 460 1080 3 0 {name=l32 sig_type=std_logic lab=VSS}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
+C {opin.sym} -300 80 0 0 {name=p3 lab=VPOL}
+C {opin.sym} -300 120 0 0 {name=p4 lab=V1}
+C {opin.sym} -300 160 0 0 {name=p5 lab=V2}
+C {opin.sym} -300 200 0 0 {name=p6 lab=VB0}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP
+w=1u
+l=70u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MP
+l=0.45u
+w=16u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CP
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R2
+w=1u
+l=140u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 340 0 0 {name=M2
+l=0.45u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 460 340 0 0 {name=C2
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=R1
+w=0.5u
+l=230u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 680 0 0 {name=M1
+l=0.45u
+w=200u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 460 680 0 0 {name=C1
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 0 1020 0 0 {name=RB
+w=0.5u
+l=230u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1020 0 0 {name=MB
+l=0.45u
+w=100u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 460 1020 0 0 {name=CB
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
