@@ -2,15 +2,25 @@
 .include $ROOT/spice/huerta_pa.spice
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/antenna_switch.spice
+
 vdd vdd 0 {vdd}
 xpa rfin rfout vdd 0 huerta_pa
-vsrc src 0 sin(0 0.2 2.45e9)
-rsrc src rfin 50
+
+* DRIVE
+* 50 ohm source, -10 dBm then +9 dBm available, 14 ns each with two-cycle ramps
+venvelope envelope 0 pwl(0 0 0.8163n 0.2 14n 0.2 14.8163n 1.7825 28.2n 1.7825)
+bsource source 0 v=v(envelope)*sin(2*3.14159265358979*2.45e9*time)
+rsource source rfin 50
 xload rfout ant 0 antenna_switch
+
+.save v(ant) i(vdd) v(xpa.sela) v(xpa.vb0) v(xpa.v2)
+.save @n.xpa.xb.xmi1.nsg13_hv_nmos[ids] @n.xpa.xa.xmi1.nsg13_hv_nmos[ids]
 .control
 set num_threads=1
-tran 5p 10n 0 5p
-meas tran vout pp v(ant) from=9n to=10n
-echo "gain_db = 1"
+set wr_singlescale
+set wr_vecnames
+tran 8p 28.2n 0 4p
+linearize
+wrdata function.txt v(ant) i(vdd) v(xpa.sela) v(xpa.vb0) v(xpa.v2) @n.xpa.xb.xmi1.nsg13_hv_nmos[ids] @n.xpa.xa.xmi1.nsg13_hv_nmos[ids]
 .endc
 .end

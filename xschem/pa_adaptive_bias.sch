@@ -158,15 +158,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1020 0 0 {name=M2
 l=0.45u
-w=80u
-ng=8
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RRET
 w=0.5u
-l=100u
+l=11u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R2
 w=1u
-l=140u
+l=27u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -117,16 +117,16 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 340 0 0 {name=M2
 l=0.45u
-w=8u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 460 340 0 0 {name=C2
 model=cap_cmim
-w=30u
-l=30u
+w=50u
+l=50u
 m=1
 spiceprefix=X
 }

@@ -111,7 +111,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=RB1
 w=0.5u
-l=20u
+l=6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -120,7 +120,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 200 340 0 0 {name=RB2
 w=0.5u
-l=20u
+l=6u
 model=rppd
 body=VSS
 spiceprefix=X

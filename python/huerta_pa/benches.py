@@ -195,9 +195,12 @@ def compression_command():
     vds = np.array([item[0] for item in stress])
     vgd = np.array([item[1] for item in stress])
     result = compression.analyse(np.array(STAIRCASE_DBM), pout, pdc, vds, vgd)
-    sela = [window_mean(data, "v(xpa.sela)", *window)
-            for window in level_windows(len(STAIRCASE_DBM), dwell)]
-    sela_ip1db = float(np.interp(result.ip1db_dbm, STAIRCASE_DBM, sela))
+    windows = level_windows(len(STAIRCASE_DBM), dwell)
+    sela = np.array([window_mean(data, "v(xpa.sela)", *window) for window in windows])
+    vb0 = np.array([window_mean(data, "v(xpa.vb0)", *window) for window in windows])
+    v2 = np.array([window_mean(data, "v(xpa.v2)", *window) for window in windows])
+    share = (sela - vb0) / (v2 - vb0)
+    sela_share_ip1db = float(np.interp(result.ip1db_dbm, STAIRCASE_DBM, share))
     del data
 
     # PACKET START
@@ -230,7 +233,7 @@ def compression_command():
     figure("vds_packet_v", packet_vds)
     figure("vgd_packet_v", packet_vgd)
     figure("stress_level_dbm", STAIRCASE_DBM[level])
-    figure("sela_ip1db_v", sela_ip1db)
+    figure("sela_share_ip1db", sela_share_ip1db)
     figure("cpu_s", time.process_time() - started + _child_cpu())
     worst = max(range(level + 1), key=lambda k: stress[k][0])
     print(f"worst |Vds| {stress[worst][0]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][2]}; "
@@ -240,7 +243,7 @@ def compression_command():
           f"packet start {packet_vgd:.3f} V in {packet_vgd_device}")
     for index, pin in enumerate(STAIRCASE_DBM):
         print(f"level {pin:+6.1f} dBm  pout {pout[index]:+7.2f} dBm  gain {pout[index] - pin:6.2f} dB  "
-              f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V  vds {vds[index]:.2f}  vgd {vgd[index]:.2f}")
+              f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V ({share[index]:.2f})  vds {vds[index]:.2f}  vgd {vgd[index]:.2f}")
 
 
 def _child_cpu():
@@ -279,16 +282,17 @@ BACKOFF_LEVELS_DBM = [-10.0, -6.0, -3.0, 0.0, 2.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0,
 BACKOFF_DWELL_CYCLES = 30
 
 
-def backoff_envelope():
+def backoff_command():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    started = time.process_time()
     dwell = BACKOFF_DWELL_CYCLES * PERIOD
     points = staircase(BACKOFF_LEVELS_DBM, dwell, RAMP_CYCLES * PERIOD)
     stop = len(BACKOFF_LEVELS_DBM) * dwell
-    return pwl_line("venvelope", points) + f".param tstop={stop:.6e}\n"
-
-
-def backoff_post(folder):
-    folder = Path(folder)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "3.0"))
+    extra = pwl_line("venvelope", points)
+    extra += f".control\nset tstop={stop + PERIOD:.6e}\n.endc\n.save v(ant) i(vdd)\n"
+    deck = _compose(folder, "backoff.sp", extra)
+    _run_ngspice(deck, folder / "backoff.log")
     dwell = BACKOFF_DWELL_CYCLES * PERIOD
     levels = np.array(BACKOFF_LEVELS_DBM)
     curves = {}
@@ -307,6 +311,7 @@ def backoff_post(folder):
     figure("pae_adaptive_pct", pae["adaptive"])
     figure("pae_forced_pct", pae["forced"])
     figure("pae_gain_pct", pae["adaptive"] - pae["forced"])
+    figure("cpu_s", time.process_time() - started + _child_cpu())
 
 
 def main(argv=None):
@@ -318,7 +323,7 @@ def main(argv=None):
         "function": lambda: function_post(folder),
         "compression": compression_command,
         "sparam": lambda: sparam_post(folder),
-        "backoff": lambda: backoff_post(folder),
+        "backoff": backoff_command,
     }
     if argv[0] not in actions:
         raise SystemExit(f"unknown bench {argv[0]}")
