@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * CORE UNDER TEST
 xdivider vdd 0 vpol v1 v2 vb0 pa_bias_divider
-xadaptive inp inn v1 v2 vb0 sela_bias vdd 0 pa_adaptive_bias
+xadaptive inp inn v1 v2 vb0 sela_bias 0 pa_adaptive_bias
 xb inp inn outp outn vdd 0 pa_cell_b
 xa inp inn outp outn sela vdd 0 pa_cell_a
 xfeedback inp inn outp outn 0 pa_feedback
@@ -31,7 +31,7 @@ vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
 * PORTLESS COPY
 * The same core with no ports, for the bias check.
 xdivider_ref vdd 0 vpol_ref v1_ref v2_ref vb0_ref pa_bias_divider
-xadaptive_ref inp_ref inn_ref v1_ref v2_ref vb0_ref sela_ref vdd 0 pa_adaptive_bias
+xadaptive_ref inp_ref inn_ref v1_ref v2_ref vb0_ref sela_ref 0 pa_adaptive_bias
 xb_ref inp_ref inn_ref outp_ref outn_ref vdd 0 pa_cell_b
 xa_ref inp_ref inn_ref outp_ref outn_ref sela_ref vdd 0 pa_cell_a
 xfeedback_ref inp_ref inn_ref outp_ref outn_ref 0 pa_feedback

@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 xdivider vdd 0 vpol v1 v2 vb0 pa_bias_divider
-xadaptive inp inn v1 v2 vb0 sela vdd 0 pa_adaptive_bias
+xadaptive inp inn v1 v2 vb0 sela 0 pa_adaptive_bias
 xa inp inn vdd vdd sela vdd 0 pa_cell_a
 
 * DRIVE

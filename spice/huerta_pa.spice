@@ -4,7 +4,7 @@
 
 * BIAS
 xdivider VDD VSS vpol v1 v2 vb0 pa_bias_divider
-xadaptive inp inn v1 v2 vb0 sela VDD VSS pa_adaptive_bias
+xadaptive inp inn v1 v2 vb0 sela VSS pa_adaptive_bias
 
 * POWER CELLS
 * VG2 of both cells is tied to VDD.

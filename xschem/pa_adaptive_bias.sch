@@ -6,13 +6,15 @@ S {}
 E {}
 T {Detector coupling, 0.22 pF
 against about 25 fF of M1 gate} -60 -190 0 0 0.3 0.3 {}
-T {Detector M1, 1 uA a side at rest
+T {Detector M1, a few uA a side at rest
 mirrored from the V1 tap} -60 150 0 0 0.3 0.3 {}
-T {Pull-up and envelope filter,
-21 kohm and 0.34 pF (about 7 ns)} -60 490 0 0 0.3 0.3 {}
+T {Pull-up to V2 and envelope filter,
+21 kohm and 0.34 pF (about 7 ns).
+G2 idles at V2, which holds M2 off and
+keeps M1's gate-drain voltage low.} -60 490 0 0 0.3 0.3 {}
 T {M2 in its own well at V2. Wide because its gate
 has only V2 less one threshold of headroom.} -60 830 0 0 0.3 0.3 {}
-T {SelA return to VB0, 52 kohm} -60 1170 0 0 0.3 0.3 {}
+T {SelA return to VB0, 6 kohm for a fast decay} -60 1170 0 0 0.3 0.3 {}
 T {Discharge device M3. Bulk is tied to drain
 so its source junction clamps SelA.} -60 1510 0 0 0.3 0.3 {}
 T {Estimated wire loads} -60 1850 0 0 0.3 0.3 {}
@@ -48,8 +50,8 @@ N 300 340 260 340 {lab=DN}
 C {lab_pin.sym} 260 340 0 0 {name=l15 sig_type=std_logic lab=DN}
 N 340 340 430 340 {lab=VSS}
 C {lab_pin.sym} 430 340 0 1 {name=l16 sig_type=std_logic lab=VSS}
-N 0 650 0 620 {lab=VDD}
-C {lab_pin.sym} 0 620 1 0 {name=l17 sig_type=std_logic lab=VDD}
+N 0 650 0 620 {lab=V2}
+C {lab_pin.sym} 0 620 1 0 {name=l17 sig_type=std_logic lab=V2}
 N 0 710 0 740 {lab=G2}
 C {lab_pin.sym} 0 740 3 0 {name=l18 sig_type=std_logic lab=G2}
 N 200 650 200 620 {lab=G2}
@@ -90,19 +92,18 @@ C {ipin.sym} -300 80 0 0 {name=p3 lab=V1}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=V2}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=VB0}
 C {opin.sym} -300 200 0 0 {name=p6 lab=SELA}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CD1
 model=cap_cmim
-w=12u
-l=12u
+w=6u
+l=6u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD2
 model=cap_cmim
-w=12u
-l=12u
+w=6u
+l=6u
 m=1
 spiceprefix=X
 }
@@ -142,7 +143,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=RPU
 w=0.5u
-l=40u
+l=10u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -151,8 +152,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 200 680 0 0 {name=CENV
 model=cap_cmim
-w=15u
-l=15u
+w=30u
+l=30u
 m=1
 spiceprefix=X
 }

@@ -179,15 +179,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 400 1020 0 0 {name=C1
 model=cap_cmim
-w=45u
-l=45u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 600 1020 0 0 {name=C2
 model=cap_cmim
-w=45u
-l=45u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }

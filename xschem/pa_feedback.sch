@@ -29,7 +29,7 @@ C {iopin.sym} -300 120 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=2u
-l=30u
+l=40u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -38,14 +38,14 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1
 model=cap_cmim
-w=45u
-l=45u
+w=60u
+l=60u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2
 w=2u
-l=30u
+l=40u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -54,8 +54,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2
 model=cap_cmim
-w=45u
-l=45u
+w=60u
+l=60u
 m=1
 spiceprefix=X
 }
