@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=python $(PYTHON)
 
-.PHONY: netlist test clean
+.PHONY: netlist test clean golden
 
 netlist:
 	$(RUN) -m huerta_pa.netlist
@@ -11,3 +11,6 @@ test:
 
 clean:
 	$(RUN) -c "import shutil; shutil.rmtree('build', ignore_errors=True)"
+
+golden:
+	$(RUN) -m huerta_pa.netlist --golden tests/cases/leaves_reference.spice

@@ -4,19 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {Detector coupling, 0.22 pF
-against about 25 fF of M1 gate} -60 -190 0 0 0.3 0.3 {}
+T {Detector coupling, 54 fF against about 30 fF
+of M1 gate, so M1 sees two thirds of the gate swing
+and turns on near IP1dB less 4 dB} -60 -190 0 0 0.3 0.3 {}
 T {Detector M1, a few uA a side at rest
 mirrored from the V1 tap} -60 150 0 0 0.3 0.3 {}
 T {Pull-up to V2 and envelope filter,
-21 kohm and 0.34 pF (about 7 ns).
-G2 idles at V2, which holds M2 off and
-keeps M1's gate-drain voltage low.} -60 490 0 0 0.3 0.3 {}
+5.3 kohm and 1.35 pF (about 7 ns).
+G2 idles at V2, which holds M2 off. A pull-up
+to VDD put 4 V across M1's gate and drain
+at a packet start.} -60 490 0 0 0.3 0.3 {}
 T {M2 in its own well at V2. Wide because its gate
 has only V2 less one threshold of headroom.} -60 830 0 0 0.3 0.3 {}
-T {SelA return to VB0, 6 kohm for a fast decay} -60 1170 0 0 0.3 0.3 {}
+T {SelA return to VB0, 5.9 kohm for a fast decay} -60 1170 0 0 0.3 0.3 {}
 T {Discharge device M3. Bulk is tied to drain
-so its source junction clamps SelA.} -60 1510 0 0 0.3 0.3 {}
+so its source junction clamps SelA
+0.6 V above VB0.} -60 1510 0 0 0.3 0.3 {}
 T {Estimated wire loads} -60 1850 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=INP}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=INP}

@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {VPOL replica of the cell B input device at 1/40
+T {VPOL, replica of the cell B input device at 1/40
 of its width. The rppd sets about 0.15 mA.} -60 -190 0 0 0.3 0.3 {}
-T {V2 at the same current density as VPOL
-so the full-on bias of cell A tracks cell B} -60 150 0 0 0.3 0.3 {}
+T {V2 near VPOL, so the full-on bias of cell A
+tracks cell B. 0.3 mA keeps it stiff while
+M2 and the detector pull-up draw from it.} -60 150 0 0 0.3 0.3 {}
 T {V1, 20 uA into 200 um puts the
 detector gate just under threshold} -60 490 0 0 0.3 0.3 {}
 T {VB0, 20 uA into 100 um keeps

@@ -134,15 +134,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 400 680 0 0 {name=C1
 model=cap_cmim
-w=60u
-l=60u
+w=45u
+l=45u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 600 680 0 0 {name=C2
 model=cap_cmim
-w=60u
-l=60u
+w=45u
+l=45u
 m=1
 spiceprefix=X
 }

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {2.6 kohm shunt feedback sets the input
-resistance near 200 ohm differential} -60 -190 0 0 0.3 0.3 {}
+T {5.2 kohm shunt feedback. The 5.4 pF capacitor
+keeps it resistive down to 100 MHz, where
+the differential K is lowest.} -60 -190 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=OUTP}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=OUTP}
 N 0 30 0 60 {lab=FP}

@@ -201,6 +201,12 @@ def compression_command():
     v2 = np.array([window_mean(data, "v(xpa.v2)", *window) for window in windows])
     share = (sela - vb0) / (v2 - vb0)
     sela_share_ip1db = float(np.interp(result.ip1db_dbm, STAIRCASE_DBM, share))
+    follow = {}
+    for cell in ("b", "a"):
+        start, _ = windows[result.stress_level]
+        drain = abs(spectrum.tone_phasor(data["time"], data["v(xpa.outp)"], FREQUENCY, start, MEASURE_CYCLES))
+        gate = abs(spectrum.tone_phasor(data["time"], data[f"v(xpa.x{cell}.g2p)"], FREQUENCY, start, MEASURE_CYCLES))
+        follow[cell] = gate / drain
     del data
 
     # PACKET START
@@ -234,6 +240,8 @@ def compression_command():
     figure("vgd_packet_v", packet_vgd)
     figure("stress_level_dbm", STAIRCASE_DBM[level])
     figure("sela_share_ip1db", sela_share_ip1db)
+    figure("follow_b", follow["b"])
+    figure("follow_a", follow["a"])
     figure("cpu_s", time.process_time() - started + _child_cpu())
     worst = max(range(level + 1), key=lambda k: stress[k][0])
     print(f"worst |Vds| {stress[worst][0]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][2]}; "

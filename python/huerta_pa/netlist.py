@@ -120,6 +120,8 @@ def main(argv=None):
                         help="schematics to netlist (default: every xschem/*.sch)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT,
                         help="output folder (default: build/schematic)")
+    parser.add_argument("--golden", type=Path,
+                        help="also write the golden netlist file that tests/test_netlist.py compares with")
     options = parser.parse_args(argv)
 
     if shutil.which("xschem") is None:
@@ -144,7 +146,23 @@ def main(argv=None):
     if failed:
         print(f"netlist: {failed} of {len(schematics)} cells failed", file=sys.stderr)
         return 1
+    if options.golden:
+        write_golden(options.golden, [out_dir / f"{schematic.stem}.spice" for schematic in schematics])
     return 0
+
+
+def write_golden(path, netlists):
+    text = [GOLDEN_HEADER]
+    for netlist in netlists:
+        cards = [line for line in netlist.read_text().splitlines()
+                 if not line.startswith("**") and not line.startswith("*.PININFO")]
+        text.append("\n".join(cards))
+    Path(path).write_text("\n\n".join(text) + "\n")
+    print(f"netlist: golden {path}")
+
+
+GOLDEN_HEADER = ("* Golden netlists of the leaf cells, written by 'make golden' after a deliberate change of\n"
+                 "* the schematics. tests/test_netlist.py compares every build with it.")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,136 @@
+import math
+
+import numpy as np
+import pytest
+
+from huerta_pa import benches, hierarchy
+
+# DRIVE
+
+
+def test_open_circuit_amplitude():
+    # -10 dBm available from 50 ohm is 0.1 V across the matched load, 0.2 V of EMF
+    assert benches.open_circuit_amplitude(-10.0) == pytest.approx(0.2, rel=1e-9)
+    assert benches.open_circuit_amplitude(0.0, ohms=200.0) == pytest.approx(math.sqrt(1.6), rel=1e-9)
+
+
+def test_staircase_holds_each_level_to_its_end():
+    points = benches.staircase([-10.0, 0.0], dwell=10e-9, ramp=1e-9)
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == (pytest.approx(1e-9), pytest.approx(0.2))
+    assert points[2] == (pytest.approx(10e-9), pytest.approx(0.2))
+    assert points[3] == (pytest.approx(11e-9), pytest.approx(math.sqrt(0.4)))
+    assert points[-1] == (pytest.approx(20e-9), pytest.approx(math.sqrt(0.4)))
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+
+
+def test_pwl_line_names_its_node():
+    line = benches.pwl_line("venvelope", [(0.0, 0.0), (1e-9, 0.5)])
+    assert line.startswith("venvelope envelope 0 pwl(")
+
+
+# LEVEL MEASUREMENTS
+
+
+def synthetic_levels(amplitudes, currents, dwell, points_per_cycle=64):
+    period = benches.PERIOD
+    count = len(amplitudes)
+    time = np.arange(0, count * dwell + period, period / points_per_cycle)
+    level = np.minimum((time // dwell).astype(int), count - 1)
+    antenna = np.array(amplitudes)[level] * np.sin(2 * np.pi * benches.FREQUENCY * time)
+    supply = -np.array(currents)[level]
+    return {"time": time, "v(ant)": antenna, "i(vdd)": supply}
+
+
+def test_level_powers_known_answer():
+    dwell = 20 * benches.PERIOD
+    data = synthetic_levels([1.0, 0.5], [0.010, 0.020], dwell)
+    pout, pdc = benches.level_powers(data, [-10.0, -5.0], dwell, vdd=3.0)
+    # 1 V peak into 50 ohm is 10 mW
+    assert pout[0] == pytest.approx(10.0, abs=0.01)
+    assert pout[1] == pytest.approx(10.0 - 6.0206, abs=0.01)
+    assert pdc == pytest.approx([0.030, 0.060], rel=2e-3)
+
+
+def test_level_windows_end_at_each_level():
+    windows = benches.level_windows(3, dwell=1e-8)
+    assert [stop for _, stop in windows] == pytest.approx([1e-8, 2e-8, 3e-8])
+    assert all(stop - start == pytest.approx(benches.MEASURE_CYCLES * benches.PERIOD) for start, stop in windows)
+
+
+# DEVICE STRESS
+
+
+def stress_data(first_drain, second_drain):
+    time = np.linspace(0, 1e-9, 101)
+    swing = np.sin(2 * np.pi * 2.45e9 * time)
+    return {
+        "time": time,
+        "v(d1)": 1.0 + first_drain * swing,
+        "v(g1)": np.full_like(time, 0.2),
+        "v(d2)": 1.0 + second_drain * swing,
+        "v(g2)": -0.5 * swing,
+    }
+
+
+DEVICES = [hierarchy.Mos("x.m1", "d1", "g1", "0"), hierarchy.Mos("x.m2", "d2", "g2", "0")]
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 1.0), (1.0, 2.0)])
+def test_device_stress_picks_the_worst_in_either_order(first, second):
+    data = stress_data(first, second)
+    vds, vgd, worst_vds, worst_vgd = benches.device_stress(data, DEVICES, 0.0, 1e-9)
+    assert vds == pytest.approx(1.0 + max(first, second), abs=1e-3)
+    assert worst_vds == ("x.m1" if first > second else "x.m2")
+    # the second gate moves against its drain, adding 0.5 V to that device's swing
+    first_vgd, second_vgd = 0.8 + first, 1.5 + second
+    assert vgd == pytest.approx(max(first_vgd, second_vgd), abs=2e-3)
+    assert worst_vgd == ("x.m1" if first_vgd > second_vgd else "x.m2")
+
+
+def test_device_stress_missing_node_fails():
+    data = stress_data(1.0, 1.0)
+    del data["v(g2)"]
+    with pytest.raises(ValueError, match="not saved"):
+        benches.device_stress(data, DEVICES, 0.0, 1e-9)
+
+
+def test_device_stress_empty_window_fails():
+    with pytest.raises(ValueError, match="too few samples"):
+        benches.device_stress(stress_data(1.0, 1.0), DEVICES, 2e-9, 3e-9)
+
+
+# HIERARCHY
+
+NETLIST = """
+.subckt leaf A B VSS
+XM1 A G VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XM2 B G A VSS sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XR1 A G VSS rppd w=1u l=1u
+.ends
+.subckt huerta_pa RFIN RFOUT VDD VSS
+xone rfin net1 VSS leaf
+xtwo net1 rfout VSS leaf
+.ends huerta_pa
+"""
+
+
+def test_pa_devices_flattens_names():
+    devices = hierarchy.pa_devices(NETLIST)
+    names = {device.name: device for device in devices}
+    assert set(names) == {"xpa.xone.xm1", "xpa.xone.xm2", "xpa.xtwo.xm1", "xpa.xtwo.xm2"}
+    assert names["xpa.xone.xm1"] == hierarchy.Mos("xpa.xone.xm1", "rfin", "xpa.xone.g", "0")
+    assert names["xpa.xtwo.xm2"].source == "xpa.net1"
+    assert "xpa.xone.g" in hierarchy.saved_nodes(devices)
+    assert "0" not in hierarchy.saved_nodes(devices)
+
+
+def test_pa_devices_without_top_fails():
+    with pytest.raises(ValueError, match="huerta_pa"):
+        hierarchy.pa_devices(NETLIST.replace("huerta_pa", "other"))
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(ValueError, match="no .ends"):
+        hierarchy.read_subcircuits(".subckt leaf A B\nR1 A B 1\n")
