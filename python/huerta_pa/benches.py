@@ -27,6 +27,7 @@ MEASURE_CYCLES = 8
 RAMP_CYCLES = 2
 PACKET_IDLE_NS = 150.0
 PACKET_CYCLES = 40
+CELL_B_CURRENT = "@n.xpa.xb.xmi1.nsg13_hv_nmos[ids]"
 
 
 def open_circuit_amplitude(pin_dbm, ohms=SOURCE_OHMS):
@@ -174,7 +175,12 @@ def compression_command():
     vdd = float(os.environ["SIGNOFF_VDD"])
     devices = hierarchy.pa_devices(_netlist_text(folder))
     nodes = set(hierarchy.saved_nodes(devices)) - {"xpa.sela"}
-    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)"] + [hierarchy.voltage(node) for node in sorted(nodes)])
+    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)", CELL_B_CURRENT]
+                     + [hierarchy.voltage(node) for node in sorted(nodes)])
+    inputs = [device for device in devices if re.fullmatch(r"xpa\.x[ab]\.xmi\d", device.name)]
+    cascodes = [device for device in devices if re.fullmatch(r"xpa\.x[ab]\.xmc\d", device.name)]
+    if len(inputs) != 4 or len(cascodes) != 4:
+        raise ValueError("expected two input devices and two cascodes in each of cell A and cell B")
     dwell = DWELL_CYCLES * PERIOD
     ramp = RAMP_CYCLES * PERIOD
     started = time.process_time()
@@ -188,10 +194,13 @@ def compression_command():
     _run_ngspice(deck, folder / "compression.log")
     data = wrdata.read(folder / "compression.txt")
     pout, pdc = level_powers(data, STAIRCASE_DBM, dwell, vdd)
-    stress = []
+    stress, power_devices = [], []
     for index in range(len(STAIRCASE_DBM)):
         start = index * dwell + ramp
         stress.append(device_stress(data, devices, start, (index + 1) * dwell))
+        power_devices.append((device_stress(data, cascodes, start, (index + 1) * dwell)[0],
+                              device_stress(data, inputs, start, (index + 1) * dwell)[1]))
+    cell_b_ma = 1e3 * 2 * window_mean(data, CELL_B_CURRENT, *level_windows(1, dwell)[0])
     vds = np.array([item[0] for item in stress])
     vgd = np.array([item[1] for item in stress])
     result = compression.analyse(np.array(STAIRCASE_DBM), pout, pdc, vds, vgd)
@@ -224,6 +233,8 @@ def compression_command():
     packet = wrdata.read(folder / "packet_start.txt")
     packet_vds, packet_vgd, packet_vds_device, packet_vgd_device = device_stress(
         packet, devices, idle, packet_stop)
+    packet_cascode_vds = device_stress(packet, cascodes, idle, packet_stop)[0]
+    packet_input_vgd = device_stress(packet, inputs, idle, packet_stop)[1]
 
     # FIGURES
     level = result.stress_level
@@ -234,11 +245,15 @@ def compression_command():
     figure("pae_pct", result.pae_pct)
     figure("vds_peak_v", max(result.vds_peak_v, packet_vds))
     figure("vgd_peak_v", max(result.vgd_peak_v, packet_vgd))
+    counted = power_devices[:level + 1]
+    figure("vds_cascode_v", max(max(item[0] for item in counted), packet_cascode_vds))
+    figure("vgd_input_v", max(max(item[1] for item in counted), packet_input_vgd))
     figure("vds_staircase_v", result.vds_peak_v)
     figure("vgd_staircase_v", result.vgd_peak_v)
     figure("vds_packet_v", packet_vds)
     figure("vgd_packet_v", packet_vgd)
     figure("stress_level_dbm", STAIRCASE_DBM[level])
+    figure("cell_b_ma", cell_b_ma)
     figure("sela_share_ip1db", sela_share_ip1db)
     figure("follow_b", follow["b"])
     figure("follow_a", follow["a"])
