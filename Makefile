@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=python $(PYTHON)
 
-.PHONY: netlist test clean golden
+.PHONY: netlist test clean golden plots
 
 netlist:
 	$(RUN) -m huerta_pa.netlist
@@ -14,3 +14,6 @@ clean:
 
 golden:
 	$(RUN) -m huerta_pa.netlist --golden tests/cases/leaves_reference.spice
+
+plots:
+	$(RUN) -m huerta_pa.plots

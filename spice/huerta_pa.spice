@@ -14,21 +14,22 @@ xfeedback inp inn outp outn VSS pa_feedback
 
 * INPUT MATCH
 * 50 ohm to about 200 ohm differential; the centre tap feeds VPOL to cell B's gates.
-xcin RFIN bin cap_cmim w=36.25u l=36.25u
-xbalun_in bin VSS inp inn vpol balun_lumped l_diff=3.084n l_se=1.231n k=0.8
+xcin RFIN bin cap_cmim w=35.68u l=35.68u
+xbalun_in bin VSS inp inn vpol balun_lumped l_diff=2.979n l_se=1.125n k=0.8
 
 * DRAIN TANK
-* The drain capacitors also short the common-mode second harmonic.
-xcdp outp VSS cap_cmim w=23u l=23u
-xcdn outn VSS cap_cmim w=23u l=23u
-xcoil outp outn VDD coil_ct l_half=2.5n k=0.6
+* 1.8 pF a side shorts the common-mode second harmonic, which otherwise lifts the drain peak
+* past what the stack can hold 3 dB beyond compression. The coil then acts mostly as the feed.
+xcdp outp VSS cap_cmim w=35u l=35u
+xcdn outn VSS cap_cmim w=35u l=35u
+xcoil outp outn VDD coil_ct l_half=6n k=0.6
 
 * OUTPUT MATCH
 * High-pass: series cap_cmim, then the balun's differential winding as the shunt inductor.
 * Sized for a 115 ohm differential load line at the drains.
-xcsp outp mp cap_cmim w=19.63u l=19.63u
-xcsn outn mn cap_cmim w=19.63u l=19.63u
-xbalun_out RFOUT VSS mp mn VSS balun_lumped l_diff=9.082n l_se=1.869n k=0.8
-xcout RFOUT VSS cap_cmim w=19.23u l=19.23u
+xcsp outp mp cap_cmim w=39.37u l=39.37u
+xcsn outn mn cap_cmim w=39.37u l=39.37u
+xbalun_out RFOUT VSS mp mn VSS balun_lumped l_diff=3.637n l_se=1.0n k=0.8
+xcout RFOUT VSS cap_cmim w=23.91u l=23.91u
 
 .ends huerta_pa

@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {VPOL, replica of the cell B input device at 1/40
-of its width. The rppd sets about 0.15 mA.} -60 -190 0 0 0.3 0.3 {}
+of its width. The rppd sets about 0.15 mA. The
+5.4 pF bypass is large because the balun centre tap
+carries the gates' common-mode second harmonic.} -60 -190 0 0 0.3 0.3 {}
 T {V2 near VPOL, so the full-on bias of cell A
 tracks cell B. 0.3 mA keeps it stiff while
 M2 and the detector pull-up draw from it.} -60 150 0 0 0.3 0.3 {}
@@ -102,8 +104,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CP
 model=cap_cmim
-w=30u
-l=30u
+w=60u
+l=60u
 m=1
 spiceprefix=X
 }

@@ -11,9 +11,9 @@ time constant near 6 ns and still loads the
 gate little at 2.45 GHz.} -60 150 0 0 0.3 0.3 {}
 T {Input pair and cascodes, a quarter of cell B
 in 4 copies for the gate resistance} -60 490 0 0 0.3 0.3 {}
-T {Cascode gate network. 0.73 pF, lighter than
+T {Cascode gate network. 0.83 pF, lighter than
 cell B's for the smaller cascode, keeps the
-gate following near 15 % of the drain swing.} -60 830 0 0 0.3 0.3 {}
+gate following at 13 to 18 % of the drain swing.} -60 830 0 0 0.3 0.3 {}
 T {Estimated wire loads} -60 1170 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=INP}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=INP}
@@ -182,15 +182,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 400 1020 0 0 {name=C1
 model=cap_cmim
-w=22u
-l=22u
+w=23.5u
+l=23.5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 600 1020 0 0 {name=C2
 model=cap_cmim
-w=22u
-l=22u
+w=23.5u
+l=23.5u
 m=1
 spiceprefix=X
 }

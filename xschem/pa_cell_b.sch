@@ -9,8 +9,8 @@ so the 35 ohm model gate resistance is divided by 8.
 About 7 mA a side at VPOL.} -60 -190 0 0 0.3 0.3 {}
 T {Cascodes, same size as the input pair
 to keep the knee low at 75 mA peak} -60 150 0 0 0.3 0.3 {}
-T {Cascode gate network. 2.6 kohm from VG2 and 3 pF
-let the gate follow about 15 % of the drain swing.} -60 490 0 0 0.3 0.3 {}
+T {Cascode gate network. 2.6 kohm from VG2 and 3.5 pF
+let the gate follow 13 to 18 % of the drain swing.} -60 490 0 0 0.3 0.3 {}
 T {Estimated wire loads} -60 830 0 0 0.3 0.3 {}
 N 80 -30 80 -60 {lab=XP}
 C {lab_pin.sym} 80 -60 1 0 {name=l1 sig_type=std_logic lab=XP}
@@ -134,15 +134,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 400 680 0 0 {name=C1
 model=cap_cmim
-w=45u
-l=45u
+w=48u
+l=48u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 600 680 0 0 {name=C2
 model=cap_cmim
-w=45u
-l=45u
+w=48u
+l=48u
 m=1
 spiceprefix=X
 }

@@ -264,6 +264,10 @@ def compression_command():
     worst = max(range(level + 1), key=lambda k: stress[k][1])
     print(f"worst |Vgd| {stress[worst][1]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][3]}; "
           f"packet start {packet_vgd:.3f} V in {packet_vgd_device}")
+    rows = ["pin_dbm,pout_dbm,gain_db,pdc_mw,sela_share,vds_v,vgd_v"]
+    rows += [f"{pin},{pout[k]:.4f},{pout[k] - pin:.4f},{1e3 * pdc[k]:.3f},{share[k]:.4f},{vds[k]:.4f},{vgd[k]:.4f}"
+             for k, pin in enumerate(STAIRCASE_DBM)]
+    (folder / "levels.csv").write_text("\n".join(rows) + "\n")
     for index, pin in enumerate(STAIRCASE_DBM):
         print(f"level {pin:+6.1f} dBm  pout {pout[index]:+7.2f} dBm  gain {pout[index] - pin:6.2f} dB  "
               f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V ({share[index]:.2f})  vds {vds[index]:.2f}  vgd {vgd[index]:.2f}")

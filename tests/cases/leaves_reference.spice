@@ -20,7 +20,7 @@ XCW2 G2 VSS cparasitic C=10f
 .subckt pa_bias_divider VDD VSS VPOL V1 V2 VB0
 XRP VDD VPOL VSS rppd w=1u l=70u m=1 b=0
 XMP VPOL VPOL VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 m=1
-XCP VPOL VSS cap_cmim w=30u l=30u m=1
+XCP VPOL VSS cap_cmim w=60u l=60u m=1
 XR2 VDD V2 VSS rppd w=1u l=27u m=1 b=0
 XM2 V2 V2 VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 m=1
 XC2 V2 VSS cap_cmim w=50u l=50u m=1
@@ -43,8 +43,8 @@ XMC1 OUTP G2P XP VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=4
 XMC2 OUTN G2N XN VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=4
 XR1 VG2 G2P VSS rppd w=1u l=10u m=1 b=0
 XR2 VG2 G2N VSS rppd w=1u l=10u m=1 b=0
-XC1 G2P VSS cap_cmim w=22u l=22u m=1
-XC2 G2N VSS cap_cmim w=22u l=22u m=1
+XC1 G2P VSS cap_cmim w=23.5u l=23.5u m=1
+XC2 G2N VSS cap_cmim w=23.5u l=23.5u m=1
 XCW1 GP VSS cparasitic C=20f
 XCW2 GN VSS cparasitic C=20f
 XCW3 SELA VSS cparasitic C=20f
@@ -57,8 +57,8 @@ XMC1 OUTP G2P XP VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=8
 XMC2 OUTN G2N XN VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=8
 XR1 VG2 G2P VSS rppd w=1u l=10u m=1 b=0
 XR2 VG2 G2N VSS rppd w=1u l=10u m=1 b=0
-XC1 G2P VSS cap_cmim w=45u l=45u m=1
-XC2 G2N VSS cap_cmim w=45u l=45u m=1
+XC1 G2P VSS cap_cmim w=48u l=48u m=1
+XC2 G2N VSS cap_cmim w=48u l=48u m=1
 XCW1 OUTP VSS cparasitic C=40f
 XCW2 OUTN VSS cparasitic C=40f
 XCW3 INP VSS cparasitic C=30f

@@ -1,0 +1,81 @@
+"""Plots for the documentation, drawn from the folders of a signoff run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import stability, wrdata  # noqa: E402
+
+RUN = Path("build/signoff/huerta_pa/spec")
+
+
+def read_levels(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: run the compression bench first")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    if table.size < 3:
+        raise ValueError(f"{path}: too few levels")
+    return table
+
+
+def compression_plot(run, out):
+    fig, (power, gain) = plt.subplots(2, 1, figsize=(5.5, 5.0), sharex=True)
+    for vdd, style in (("3.0", "-o"), ("3.3", "--s")):
+        table = read_levels(run / "compression" / f"tt_vdd_{vdd}" / "levels.csv")
+        power.plot(table["pin_dbm"], table["pout_dbm"], style, markersize=3, label=f"{vdd} V")
+        gain.plot(table["pin_dbm"], table["gain_db"], style, markersize=3, label=f"{vdd} V")
+    power.set_ylabel("Pout (dBm)")
+    gain.set_ylabel("Gain (dB)")
+    gain.set_xlabel("Available input power (dBm)")
+    for axis in (power, gain):
+        axis.grid(True, alpha=0.3)
+        axis.legend()
+    power.set_title("huerta-pa at tt, 27 C, schematic")
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
+def stability_plot(run, out):
+    fig, axis = plt.subplots(figsize=(5.5, 3.2))
+    for state in ("rest", "forced"):
+        data = wrdata.read(run / "sparam" / "tt" / f"sparam_{state}.txt")
+        frequency = np.real(data["frequency"])
+        s = np.empty((frequency.size, 4, 4), complex)
+        for row in range(4):
+            for column in range(4):
+                s[:, row, column] = data[f"S_{row + 1}_{column + 1}"]
+        differential, _ = stability.mixed_mode(frequency, s)
+        k, _ = stability.rollett(differential)
+        axis.semilogx(frequency / 1e9, k, label=f"SelA {state}")
+    axis.axhline(1.0, color="k", linewidth=0.8)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Differential K")
+    axis.set_title("Core stability at tt, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m huerta_pa.plots")
+    parser.add_argument("--run", type=Path, default=RUN, help="spec folder of a signoff run")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    options = parser.parse_args(argv)
+    options.out.mkdir(parents=True, exist_ok=True)
+    compression_plot(options.run, options.out / "compression_tt.png")
+    stability_plot(options.run, options.out / "stability_tt.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
