@@ -20,8 +20,8 @@ Cascode gate following too much
 -------------------------------
 
 With 0.6 pF on each cascode gate the gate followed 42 % of the drain swing and the stack
-gave a voltage gain of 1.5. At 3 pF the following is 15 % (cell B) as budgeted. Cell A's
-smaller cascode needs less, and 0.73 pF gives 16 %. The compression bench prints both
+gave a voltage gain of 1.5. At 3.5 pF the following is 13 to 18 % over the corners (cell B),
+as budgeted. Cell A's smaller cascode needs less, and 0.83 pF gives 14 to 18 %. The compression bench prints both
 fractions (``follow_b``, ``follow_a``) at the stress level.
 
 Adaptive bias taps and detector threshold
@@ -65,31 +65,36 @@ The first whole run already showed 1.56 dB of expansion at ss_hot (limit 1.5 dB)
 cell A turned on well before cell B compressed. With G2 idling at V2 the detector needed even
 less current, SelA rose at -1 dBm, and the gain expanded by 1.4 dB at tt. The pull-up was
 lowered to 5.3 kohm and the detector coupling to 54 fF, so M1 sees two thirds of
-the gate swing. SelA now rises between +4 and +7 dBm, covers 90 % of VB0 to V2 at IP1dB, and
-the flatness is 1.0 dB at tt and 1.2 dB at ss_hot.
+the gate swing. SelA now rises between +4 and +7 dBm at tt and covers at least 88 % of VB0 to
+V2 at IP1dB at every corner. The flatness is at most 1.05 dB over the corners.
 
 Device stress at 3.3 V, 3 dB past compression
 ---------------------------------------------
 
-The stress rows are not met. At IP1dB + 3 dB the drain swings from 0.3 V to 6.5 V at
-ss_cold and 3.3 V, while cell B's gate troughs at -0.9 V, so the stack must hold about 7.3 V
-against 7.2 V for two devices. Three attempts were run through the compression bench at
-3.3 V:
+At IP1dB + 3 dB the drain swung from 0.3 V to 6.5 V at ss_cold and 3.3 V, while cell B's gate
+troughed at -0.9 V, so the stack had to hold about 7.3 V against 7.2 V for two devices. Four
+attempts were run through the compression bench at 3.3 V:
 
 1. Drain capacitors (cap_cmim, 0.8 pF a side) to shunt harmonics at the drains, with the
    output network refitted. Worst |Vds| at tt went from 3.87 V to 3.75 V, and |Vgd| stayed
-   near 4.0 V. Kept.
+   near 4.0 V.
 2. Rebalancing the cascode gate capacitors (5.4 pF in cell B, 0.6 pF in cell A). At
    ss_cold |Vds| was 4.02 V and |Vgd| 3.36 V, at ss_hot 3.82 V and 3.71 V. The sum did not
    move, and cell B's following fell to 9 %, outside the 12 to 20 % budget. Reverted.
 3. Cell B widened to 960 um a side for more voltage gain, which raises the gate trough at
    compression. The input match detuned, gain fell by 2 dB, IP1dB moved up by 2.4 dB and the
    packet-start |Vds| rose to 4.06 V at ss_cold. Reverted.
+4. An AC run of the output network showed 36 ohm of common-mode impedance at the drains at
+   4.9 GHz, set by the 0.8 pF drain capacitors. The drain's second harmonic is common mode,
+   so it rode on the drain peak. The drain capacitors went to 1.8 pF a side, which halves
+   that impedance, and the output and input networks were refitted (the drain coil is now
+   mostly the DC feed). The worst |Vds| fell to 3.39 V. The worst |Vgd| was then 3.77 V at
+   ff_cold, where the VPOL node rippled by 0.5 V peak to peak at the second harmonic and the
+   cascode gates followed 20 % of the drain swing. A 5.4 pF VPOL bypass and 7 % more
+   cascode gate capacitance brought it to 3.51 V. Kept.
 
-An AC run of the output network shows 36 ohm of common-mode impedance at the drains at
-4.9 GHz, set by the series capacitors and the output balun rather than by the drain coil's
-coupling. The next attempt is a common-mode second-harmonic short at the drains, and a
-refit of the input match for a wider cell B.
+The stress rows are met on the schematic at every corner. The margin on |Vgd| at ff_cold is
+0.09 V, so the extracted cascode gate and VPOL nodes must be checked again.
 
 Discharge device
 ----------------

@@ -24,8 +24,7 @@ includes, judged by ``signoff run`` in CI.
      - SelA biases cell A's input gates through 3.3 kohm, behind cap_cmim coupling. Both
        cells' cascode gates have their own VDD-fed network.
      - Rows stress_vds and stress_vgd at 3.3 V at every corner, over every RF cycle of every
-       level and a packet start. Not met yet (pending). The ladder with SelA held at VB0 is
-       not run yet.
+       level and a packet start. The ladder with SelA held at VB0 is not run yet.
    * - DR2
      - A stack of equal diodes gives overdrives of (VDD - sum of Vth)/N, so cell B's current
        falls 4 to 5 times from tt at 3.3 V to ss_cold at 3.0 V.
@@ -39,14 +38,15 @@ includes, judged by ``signoff run`` in CI.
      - A 120 to 150 ohm load line with 2.5 dB of output loss gives 14.6 dBm at ss_hot.
      - serious
      - Load line fitted to 115 ohm differential at the drains. An AC calculation of the
-       fitted lumped network, not kept as a bench, gives 0.9 dB of output loss.
+       fitted lumped network, not kept as a bench, gives 0.8 dB of output loss.
      - Row ocp1db at every corner, ss_hot included. The run at both ends of the load-line
        range is not made yet.
    * - DR4
      - A cascode gate that follows a third of the drain swing lifts the input device's
        |Vgd| to 3.6 to 4.0 V at 3.3 V.
      - serious
-     - Cascode gate capacitors sized for 15 % following (3 pF in cell B, 0.73 pF in cell A).
+     - Cascode gate capacitors sized for 13 to 18 % following over the corners (3.5 pF in
+       cell B, 0.83 pF in cell A).
      - Compression bench at 3.3 V at every corner, printing |Vds|, |Vgd| and both following
        fractions. The sweep of the cascode gate capacitor is not made yet; three points of it
        are in doc/design_notes.rst.

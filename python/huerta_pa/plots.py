@@ -56,6 +56,7 @@ def stability_plot(run, out):
         k, _ = stability.rollett(differential)
         axis.semilogx(frequency / 1e9, k, label=f"SelA {state}")
     axis.axhline(1.0, color="k", linewidth=0.8)
+    axis.set_ylim(0.9, 3.0)
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Differential K")
     axis.set_title("Core stability at tt, schematic")
