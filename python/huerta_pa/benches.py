@@ -196,7 +196,7 @@ def compression_command():
     pout, pdc = level_powers(data, STAIRCASE_DBM, dwell, vdd)
     stress, power_devices = [], []
     for index in range(len(STAIRCASE_DBM)):
-        start = index * dwell + ramp
+        start = index * dwell
         stress.append(device_stress(data, devices, start, (index + 1) * dwell))
         power_devices.append((device_stress(data, cascodes, start, (index + 1) * dwell)[0],
                               device_stress(data, inputs, start, (index + 1) * dwell)[1]))
