@@ -74,6 +74,19 @@ Both plots are drawn by `make plots` from the folders of the same run (schematic
 | VDD | supply | 3.0 to 3.3 V |
 | VSS | supply | ground |
 
+The leaf cells, each an xschem schematic netlisted by `make netlist`, have these ports:
+
+| Cell | Ports |
+|---|---|
+| `pa_cell_b` | INP INN OUTP OUTN VG2 VSS |
+| `pa_cell_a` | INP INN OUTP OUTN SELA VG2 VSS |
+| `pa_adaptive_bias` | INP INN V1 V2 VB0 SELA VSS |
+| `pa_bias_divider` | VDD VSS VPOL V1 V2 VB0 |
+| `pa_feedback` | INP INN OUTP OUTN VSS |
+
+The adaptive bias cell has no VDD port, because its detector load returns to V2 (see
+doc/design_notes.rst). The feedback cell has a VSS port for the bodies of its rppd resistors.
+
 ## Sign-off
 
 `signoff` is a required tool: it runs the benches at every corner and holds each figure to the
@@ -87,9 +100,10 @@ matplotlib and pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
 
 ## Commands
 
-Simulate the PA at typical (builds the netlists, then runs the function bench):
+Simulate the PA at typical (installs the measurement package once, builds the netlists, then
+runs the function bench):
 
-    make netlist && signoff sim signoff/huerta_pa.toml function --corner tt
+    python3 -m pip install -e . && make netlist && signoff sim signoff/huerta_pa.toml function --corner tt
 
 Run the tests:
 
