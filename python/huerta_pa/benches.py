@@ -136,7 +136,7 @@ def function_post(folder):
 
 # COMPRESSION
 
-def _netlist_text(folder):
+def _netlist_text():
     parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
     parts += [(ROOT / name).read_text() for name in PROJECT_SPICE]
     return "\n".join(parts)
@@ -145,7 +145,7 @@ def _netlist_text(folder):
 def _run_ngspice(deck_path, log_path):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+                                stdout=log, stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
     failed = [line for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line]
@@ -173,7 +173,7 @@ def _compose(folder, deck_name, extra):
 def compression_command():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    devices = hierarchy.pa_devices(_netlist_text(folder))
+    devices = hierarchy.pa_devices(_netlist_text())
     nodes = set(hierarchy.saved_nodes(devices)) - {"xpa.sela"}
     saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)", CELL_B_CURRENT]
                      + [hierarchy.voltage(node) for node in sorted(nodes)])
@@ -211,21 +211,21 @@ def compression_command():
     share = (sela - vb0) / (v2 - vb0)
     sela_share_ip1db = float(np.interp(result.ip1db_dbm, STAIRCASE_DBM, share))
     follow = {}
+    start, _ = windows[result.stress_level]
+    drain = abs(spectrum.tone_phasor(data["time"], data["v(xpa.outp)"], FREQUENCY, start, MEASURE_CYCLES))
     for cell in ("b", "a"):
-        start, _ = windows[result.stress_level]
-        drain = abs(spectrum.tone_phasor(data["time"], data["v(xpa.outp)"], FREQUENCY, start, MEASURE_CYCLES))
         gate = abs(spectrum.tone_phasor(data["time"], data[f"v(xpa.x{cell}.g2p)"], FREQUENCY, start, MEASURE_CYCLES))
         follow[cell] = gate / drain
     del data
 
     # PACKET START
-    # A packet that starts at IP1dB + 3 dB from idle finds G2 high and SelA at VB0, so the
+    # A packet that starts at IP1dB + 3 dB from idle finds G2 at V2 and SelA at VB0, so its
     # first cycles are taken as well as the settled staircase.
     packet_dbm = STAIRCASE_DBM[result.stress_level]
     amplitude = open_circuit_amplitude(packet_dbm)
     idle = PACKET_IDLE_NS * 1e-9
     packet_stop = idle + PACKET_CYCLES * PERIOD
-    points = [(0.0, 0.0), (idle, 0.0), (idle + 2 * PERIOD / 8, amplitude), (packet_stop, amplitude)]
+    points = [(0.0, 0.0), (idle, 0.0), (idle + PERIOD / 4, amplitude), (packet_stop, amplitude)]
     extra = pwl_line("venvelope", points)
     extra += f".control\nset tstop={packet_stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
     deck = _compose(folder, "packet_start.sp", extra)
@@ -320,7 +320,6 @@ def backoff_command():
     extra += f".control\nset tstop={stop + PERIOD:.6e}\n.endc\n.save v(ant) i(vdd)\n"
     deck = _compose(folder, "backoff.sp", extra)
     _run_ngspice(deck, folder / "backoff.log")
-    dwell = BACKOFF_DWELL_CYCLES * PERIOD
     levels = np.array(BACKOFF_LEVELS_DBM)
     curves = {}
     for state in ("adaptive", "forced"):

@@ -121,11 +121,11 @@ staircase into the run's folder, runs the decks and reduces the waveforms.
 | Bench | Circuit | Main figures | CPU time at tt |
 |---|---|---|---|
 | `function` | whole PA, -10 dBm then +9 dBm | `gain_db`, SelA at both levels, cell currents | 4 s |
-| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v` | 48 s a supply |
+| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v` | 48 to 59 s a supply |
 | `sparam` | core only, four ports as its only terminations, SelA at rest and at V2 | `k_min`, `delta_max`, `k_cm_min` | 2 s |
 | `turnon` | adaptive bias cell, divider and cell A, 0.1 dB/ns ramp | `pin_dbm` | 12 s a sample |
 | `quiescent` | whole PA, supply ramp, no drive | `pdc_mw` and each block's current | 3 s |
-| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 36 s |
+| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 36 to 40 s |
 
 CPU times are the user time of one `signoff sim` at tt on an 8-core development machine, about 1 s of
 which is signoff's own start-up, or the bench's own `cpu_s` figure for the two Python-driven benches.
