@@ -13,7 +13,8 @@ xa inp inn outp outn sela VDD VSS pa_cell_a
 xfeedback inp inn outp outn VSS pa_feedback
 
 * INPUT MATCH
-* 50 ohm to about 200 ohm differential; the centre tap feeds VPOL to cell B's gates.
+* 50 ohm to the gates' 500 ohm differential, with their capacitance resonated. The centre
+* tap feeds VPOL to cell B's gates.
 xcin RFIN bin cap_cmim w=35.68u l=35.68u
 xbalun_in bin VSS inp inn vpol balun_lumped l_diff=2.979n l_se=1.125n k=0.8
 

@@ -134,3 +134,44 @@ def test_pa_devices_without_top_fails():
 def test_unterminated_subcircuit_fails():
     with pytest.raises(ValueError, match="no .ends"):
         hierarchy.read_subcircuits(".subckt leaf A B\nR1 A B 1\n")
+
+
+# FUNCTION BENCH
+
+
+def write_function_run(folder, envelope_scale):
+    dwell = benches.FUNCTION_DWELL_NS * 1e-9
+    amplitudes = [benches.open_circuit_amplitude(level) for level in benches.FUNCTION_LEVELS_DBM]
+    data = synthetic_levels([0.5, 2.0], [0.01, 0.02], dwell)
+    time = data["time"]
+    level = np.minimum((time // dwell).astype(int), 1)
+    columns = {
+        "v(ant)": data["v(ant)"],
+        "i(vdd)": data["i(vdd)"],
+        "v(envelope)": envelope_scale * np.array(amplitudes)[level],
+        "v(xpa.sela)": np.where(level == 0, 0.60, 0.80),
+        "v(xpa.vb0)": np.full_like(time, 0.60),
+        "v(xpa.v2)": np.full_like(time, 0.85),
+        "@n.xpa.xb.xmi1.nsg13_hv_nmos[ids]": np.full_like(time, 6e-3),
+        "@n.xpa.xa.xmi1.nsg13_hv_nmos[ids]": np.full_like(time, 1e-4),
+    }
+    lines = [" ".join(["time"] + list(columns))]
+    for index in range(time.size):
+        lines.append(" ".join(f"{value[index]:.9e}" for value in [time] + list(columns.values())))
+    (folder / "function.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_function_post_known_answer(tmp_path, capsys):
+    write_function_run(tmp_path, 1.0)
+    benches.function_post(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # 0.5 V peak into 50 ohm is 2.5 mW (3.98 dBm) for -10 dBm in
+    assert float(figures["gain_db"]) == pytest.approx(13.98, abs=0.02)
+    assert float(figures["sela_high_share"]) == pytest.approx(0.8, abs=1e-3)
+    assert float(figures["cell_b_ma"]) == pytest.approx(12.0, rel=1e-6)
+
+
+def test_function_post_refuses_a_deck_with_other_levels(tmp_path):
+    write_function_run(tmp_path, 0.5)
+    with pytest.raises(ValueError, match="envelope"):
+        benches.function_post(tmp_path)

@@ -113,8 +113,16 @@ def function_post(folder):
     data = wrdata.read(Path(folder) / "function.txt")
     dwell = FUNCTION_DWELL_NS * 1e-9
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.0"))
-    pout, _ = level_powers(data, FUNCTION_LEVELS_DBM, dwell, vdd)
     windows = level_windows(len(FUNCTION_LEVELS_DBM), dwell)
+
+    # The deck holds its own envelope, so check that it drives the levels assumed here.
+    for level, window in zip(FUNCTION_LEVELS_DBM, windows):
+        drive = window_mean(data, "v(envelope)", *window)
+        if not math.isclose(drive, open_circuit_amplitude(level), rel_tol=1e-3):
+            raise ValueError(f"the deck's envelope is {drive:.4f} V where {level:+.1f} dBm needs "
+                             f"{open_circuit_amplitude(level):.4f} V")
+
+    pout, _ = level_powers(data, FUNCTION_LEVELS_DBM, dwell, vdd)
     low, high = windows
     vb0 = window_mean(data, "v(xpa.vb0)", *low)
     v2 = window_mean(data, "v(xpa.v2)", *low)
@@ -280,16 +288,22 @@ def _child_cpu():
 
 # SPARAM
 
+def read_sparam(path):
+    """Frequency and the (N, 4, 4) S-matrix that the sparam deck writes, ports INP INN OUTP OUTN."""
+    data = wrdata.read(path)
+    frequency = np.real(data["frequency"])
+    s = np.empty((frequency.size, 4, 4), complex)
+    for row in range(4):
+        for column in range(4):
+            s[:, row, column] = data[f"S_{row + 1}_{column + 1}"]
+    return frequency, s
+
+
 def sparam_post(folder):
     folder = Path(folder)
     worst = {}
     for state in ("rest", "forced"):
-        data = wrdata.read(folder / f"sparam_{state}.txt")
-        frequency = np.real(data["frequency"])
-        s = np.empty((frequency.size, 4, 4), complex)
-        for row in range(4):
-            for column in range(4):
-                s[:, row, column] = data[f"S_{row + 1}_{column + 1}"]
+        frequency, s = read_sparam(folder / f"sparam_{state}.txt")
         summary = stability.summary(frequency, s)
         for key, value in summary.items():
             figure(f"{key}_{state}", value)

@@ -10,7 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import stability, wrdata  # noqa: E402
+from . import stability  # noqa: E402
+from .benches import read_sparam  # noqa: E402
 
 RUN = Path("build/signoff/huerta_pa/spec")
 
@@ -46,12 +47,7 @@ def compression_plot(run, out):
 def stability_plot(run, out):
     fig, axis = plt.subplots(figsize=(5.5, 3.2))
     for state in ("rest", "forced"):
-        data = wrdata.read(run / "sparam" / "tt" / f"sparam_{state}.txt")
-        frequency = np.real(data["frequency"])
-        s = np.empty((frequency.size, 4, 4), complex)
-        for row in range(4):
-            for column in range(4):
-                s[:, row, column] = data[f"S_{row + 1}_{column + 1}"]
+        frequency, s = read_sparam(run / "sparam" / "tt" / f"sparam_{state}.txt")
         differential, _ = stability.mixed_mode(frequency, s)
         k, _ = stability.rollett(differential)
         axis.semilogx(frequency / 1e9, k, label=f"SelA {state}")
