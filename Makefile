@@ -1,10 +1,13 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=python $(PYTHON)
 
-.PHONY: netlist test clean golden plots
+.PHONY: netlist layout test clean golden plots
 
 netlist:
 	$(RUN) -m huerta_pa.netlist
+
+layout:
+	$(RUN) -m huerta_pa.layout $(CELLS)
 
 test:
 	$(RUN) -m pytest -q

@@ -14,13 +14,12 @@ rsource source rfin 50
 xload rfout ant 0 antenna_switch
 
 .save v(ant) i(vdd) v(envelope) v(xpa.sela) v(xpa.vb0) v(xpa.v2)
-.save @n.xpa.xb.xmi1.nsg13_hv_nmos[ids] @n.xpa.xa.xmi1.nsg13_hv_nmos[ids]
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 8p 28.2n 0 4p
 linearize
-wrdata function.txt v(ant) i(vdd) v(envelope) v(xpa.sela) v(xpa.vb0) v(xpa.v2) @n.xpa.xb.xmi1.nsg13_hv_nmos[ids] @n.xpa.xa.xmi1.nsg13_hv_nmos[ids]
+wrdata function.txt v(ant) i(vdd) v(envelope) v(xpa.sela) v(xpa.vb0) v(xpa.v2)
 .endc
 .end

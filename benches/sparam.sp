@@ -1,7 +1,8 @@
 * huerta-pa differential stability bench
 * The four ports sit at the core's planes and are its only terminations: no source, balun,
 * match or antenna load. Gate and drain DC come through bench chokes, and each port is behind
-* a DC block so that it does not move the bias.
+* a DC block so that it does not move the bias. The drain chokes carry the core's current, cell
+* B's and the idle cell A's, which is compared with a portless copy.
 
 vdd vdd 0 {vdd}
 
@@ -45,13 +46,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let ib = @n.xb.xmi1.nsg13_hv_nmos[ids]
-let ib_ref = @n.xb_ref.xmi1.nsg13_hv_nmos[ids]
-let bias_shift_pct = 100*abs(ib-ib_ref)/abs(ib_ref)
-let cell_b_ma = 2e3*ib
+let idrain = i(ldp) + i(ldn)
+let idrain_ref = i(ldp_ref) + i(ldn_ref)
+let bias_shift_pct = 100*abs(idrain-idrain_ref)/abs(idrain_ref)
+let core_ma = 1e3*abs(idrain)
 let sela_v = v(sela)
 echo "bias_shift_pct = $&bias_shift_pct"
-echo "cell_b_ma = $&cell_b_ma"
+echo "core_ma = $&core_ma"
 echo "sela_rest_v = $&sela_v"
 sp dec 40 0.1e9 10e9
 wrdata sparam_rest.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4

@@ -136,6 +136,61 @@ def test_unterminated_subcircuit_fails():
         hierarchy.read_subcircuits(".subckt leaf A B\nR1 A B 1\n")
 
 
+# Cell B as Magic extracts it: its own device and net names, three pairs on one side, two on
+# the other, and a shorted dummy at a row end.
+EXTRACTED = """
+.subckt pa_cell_b INP INN OUTP OUTN VG2 VSS
+X0 a_110_n40# INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X1 OUTP G2P a_110_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X2 OUTP G2P a_370_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X3 a_370_n40# INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X4 a_630_n40# INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X5 OUTP G2P a_630_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X6 a_890_n40# INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X7 OUTN G2N a_890_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X8 OUTN G2N a_1150_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X9 a_1150_n40# INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X10 VSS VSS VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+X11 VG2 G2P VSS rppd w=1u l=10u
+.ends
+.subckt huerta_pa RFIN RFOUT VDD VSS
+xb inp inn outp outn VDD VSS pa_cell_b
+.ends
+"""
+
+
+def test_power_stack_by_nets_on_magic_names():
+    devices = hierarchy.pa_devices(EXTRACTED)
+    inputs, cascodes = hierarchy.power_stack(devices, "xpa.xb")
+    assert sorted(device.name for device in inputs) == ["xpa.xb.x0", "xpa.xb.x3", "xpa.xb.x4", "xpa.xb.x6", "xpa.xb.x9"]
+    assert sorted(device.name for device in cascodes) == ["xpa.xb.x1", "xpa.xb.x2", "xpa.xb.x5", "xpa.xb.x7", "xpa.xb.x8"]
+    assert {device.gate for device in inputs} == {"xpa.inp", "xpa.inn"}
+    assert {device.gate for device in cascodes} == {"xpa.xb.g2p", "xpa.xb.g2n"}
+    assert inputs[0].current == "@n.xpa.xb.x0.nsg13_hv_nmos[ids]"
+
+
+def test_power_stack_without_cascodes_fails():
+    broken = EXTRACTED.replace("OUTP G2P a_110_n40#", "OUTP G2P a_999_n40#")
+    with pytest.raises(ValueError, match="xpa.xb.x0 drive no cascode"):
+        hierarchy.power_stack(hierarchy.pa_devices(broken), "xpa.xb")
+
+
+def test_power_stack_of_a_missing_cell_fails():
+    with pytest.raises(ValueError, match="xpa.xa"):
+        hierarchy.power_stack(hierarchy.pa_devices(EXTRACTED), "xpa.xa")
+
+
+def test_cell_current_sums_every_copy():
+    devices = hierarchy.pa_devices(EXTRACTED)
+    inputs, _ = hierarchy.power_stack(devices, "xpa.xb")
+    data = {device.current: np.full(4, 1e-3 * (index + 1)) for index, device in enumerate(inputs)}
+    data["time"] = np.linspace(0, 1e-9, 4)
+    assert benches.cell_current_ma(data, inputs, 0, 1e-9) == pytest.approx(15.0)
+    del data[inputs[2].current]
+    with pytest.raises(ValueError, match="not saved"):
+        benches.cell_current_ma(data, inputs, 0, 1e-9)
+
+
 # FUNCTION BENCH
 
 
@@ -152,8 +207,6 @@ def write_function_run(folder, envelope_scale):
         "v(xpa.sela)": np.where(level == 0, 0.60, 0.80),
         "v(xpa.vb0)": np.full_like(time, 0.60),
         "v(xpa.v2)": np.full_like(time, 0.85),
-        "@n.xpa.xb.xmi1.nsg13_hv_nmos[ids]": np.full_like(time, 6e-3),
-        "@n.xpa.xa.xmi1.nsg13_hv_nmos[ids]": np.full_like(time, 1e-4),
     }
     lines = [" ".join(["time"] + list(columns))]
     for index in range(time.size):
@@ -168,7 +221,6 @@ def test_function_post_known_answer(tmp_path, capsys):
     # 0.5 V peak into 50 ohm is 2.5 mW (3.98 dBm) for -10 dBm in
     assert float(figures["gain_db"]) == pytest.approx(13.98, abs=0.02)
     assert float(figures["sela_high_share"]) == pytest.approx(0.8, abs=1e-3)
-    assert float(figures["cell_b_ma"]) == pytest.approx(12.0, rel=1e-6)
 
 
 def test_function_post_refuses_a_deck_with_other_levels(tmp_path):

@@ -27,7 +27,7 @@ MEASURE_CYCLES = 8
 RAMP_CYCLES = 2
 PACKET_IDLE_NS = 150.0
 PACKET_CYCLES = 40
-CELL_B_CURRENT = "@n.xpa.xb.xmi1.nsg13_hv_nmos[ids]"
+POWER_CELLS = {"b": "xpa.xb", "a": "xpa.xa"}
 
 
 def open_circuit_amplitude(pin_dbm, ohms=SOURCE_OHMS):
@@ -75,6 +75,20 @@ def window_mean(data, name, start, stop):
     return spectrum.mean_value(data["time"], data[name], start, stop)
 
 
+def cell_current_ma(data, inputs, start, stop):
+    """Mean drain current of a power cell in mA, summed over every copy of its input devices."""
+    total = 0.0
+    for device in inputs:
+        if device.current not in data:
+            raise ValueError(f"current of {device.name} was not saved")
+        total += window_mean(data, device.current, start, stop)
+    return 1e3 * total
+
+
+def power_stacks(devices):
+    return {cell: hierarchy.power_stack(devices, instance) for cell, instance in POWER_CELLS.items()}
+
+
 def device_stress(data, devices, start, stop):
     """Largest |Vds| and |Vgd| over every listed MOS between start and stop."""
     time_s = data["time"]
@@ -101,6 +115,17 @@ def device_stress(data, devices, start, stop):
         if gate_drain > vgd:
             vgd, worst_vgd = gate_drain, device.name
     return vds, vgd, worst_vds, worst_vgd
+
+
+def stack_sum(data, pairs, start, stop):
+    """Largest drain-to-input-gate voltage of any cascode and its input device, the stack's share."""
+    time_s = data["time"]
+    inside = (time_s >= start) & (time_s <= stop)
+    worst = 0.0
+    for cascode, device in pairs:
+        across = data[hierarchy.voltage(cascode.drain)][inside] - data[hierarchy.voltage(device.gate)][inside]
+        worst = max(worst, float(np.max(across)))
+    return worst
 
 
 # FUNCTION
@@ -138,8 +163,6 @@ def function_post(folder):
     figure("sela_high_v", sela_high)
     figure("sela_rest_share", abs(sela_low - vb0) / span)
     figure("sela_high_share", (sela_high - vb0) / span)
-    figure("cell_b_ma", 1e3 * 2 * window_mean(data, "@n.xpa.xb.xmi1.nsg13_hv_nmos[ids]", *low))
-    figure("cell_a_ma", 1e3 * 2 * window_mean(data, "@n.xpa.xa.xmi1.nsg13_hv_nmos[ids]", *low))
 
 
 # COMPRESSION
@@ -182,13 +205,15 @@ def compression_command():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     devices = hierarchy.pa_devices(_netlist_text())
+    stacks = power_stacks(devices)
+    inputs = stacks["b"][0] + stacks["a"][0]
+    cascodes = stacks["b"][1] + stacks["a"][1]
+    cell_b_currents = [device.current for device in stacks["b"][0]]
     nodes = set(hierarchy.saved_nodes(devices)) - {"xpa.sela"}
-    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)", CELL_B_CURRENT]
+    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)"] + cell_b_currents
                      + [hierarchy.voltage(node) for node in sorted(nodes)])
-    inputs = [device for device in devices if re.fullmatch(r"xpa\.x[ab]\.xmi\d", device.name)]
-    cascodes = [device for device in devices if re.fullmatch(r"xpa\.x[ab]\.xmc\d", device.name)]
-    if len(inputs) != 4 or len(cascodes) != 4:
-        raise ValueError("expected two input devices and two cascodes in each of cell A and cell B")
+    pairs = [(cascode, next(device for device in inputs if device.drain == cascode.source))
+             for cascode in cascodes]
     dwell = DWELL_CYCLES * PERIOD
     ramp = RAMP_CYCLES * PERIOD
     started = time.process_time()
@@ -202,13 +227,14 @@ def compression_command():
     _run_ngspice(deck, folder / "compression.log")
     data = wrdata.read(folder / "compression.txt")
     pout, pdc = level_powers(data, STAIRCASE_DBM, dwell, vdd)
-    stress, power_devices = [], []
+    stress, power_devices, stack = [], [], []
     for index in range(len(STAIRCASE_DBM)):
         start = index * dwell
         stress.append(device_stress(data, devices, start, (index + 1) * dwell))
         power_devices.append((device_stress(data, cascodes, start, (index + 1) * dwell)[0],
                               device_stress(data, inputs, start, (index + 1) * dwell)[1]))
-    cell_b_ma = 1e3 * 2 * window_mean(data, CELL_B_CURRENT, *level_windows(1, dwell)[0])
+        stack.append(stack_sum(data, pairs, start, (index + 1) * dwell))
+    cell_b_ma = cell_current_ma(data, stacks["b"][0], *level_windows(1, dwell)[0])
     vds = np.array([item[0] for item in stress])
     vgd = np.array([item[1] for item in stress])
     result = compression.analyse(np.array(STAIRCASE_DBM), pout, pdc, vds, vgd)
@@ -222,7 +248,8 @@ def compression_command():
     start, _ = windows[result.stress_level]
     drain = abs(spectrum.tone_phasor(data["time"], data["v(xpa.outp)"], FREQUENCY, start, MEASURE_CYCLES))
     for cell in ("b", "a"):
-        gate = abs(spectrum.tone_phasor(data["time"], data[f"v(xpa.x{cell}.g2p)"], FREQUENCY, start, MEASURE_CYCLES))
+        node = next(device.gate for device in stacks[cell][1] if device.drain == "xpa.outp")
+        gate = abs(spectrum.tone_phasor(data["time"], data[hierarchy.voltage(node)], FREQUENCY, start, MEASURE_CYCLES))
         follow[cell] = gate / drain
     del data
 
@@ -243,6 +270,7 @@ def compression_command():
         packet, devices, idle, packet_stop)
     packet_cascode_vds = device_stress(packet, cascodes, idle, packet_stop)[0]
     packet_input_vgd = device_stress(packet, inputs, idle, packet_stop)[1]
+    packet_stack = stack_sum(packet, pairs, idle, packet_stop)
 
     # FIGURES
     level = result.stress_level
@@ -256,6 +284,7 @@ def compression_command():
     counted = power_devices[:level + 1]
     figure("vds_cascode_v", max(max(item[0] for item in counted), packet_cascode_vds))
     figure("vgd_input_v", max(max(item[1] for item in counted), packet_input_vgd))
+    figure("stack_sum_v", max(max(stack[:level + 1]), packet_stack))
     figure("vds_staircase_v", result.vds_peak_v)
     figure("vgd_staircase_v", result.vgd_peak_v)
     figure("vds_packet_v", packet_vds)
@@ -284,6 +313,46 @@ def compression_command():
 def _child_cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
+
+
+# QUIESCENT
+
+QUIESCENT_WINDOW_NS = (150.0, 200.0)
+QUIESCENT_EARLY_NS = (100.0, 150.0)
+
+
+def quiescent_command():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    devices = hierarchy.pa_devices(_netlist_text())
+    stacks = power_stacks(devices)
+    blocks = {
+        "cell_b_ma": stacks["b"][0],
+        "cell_a_ma": stacks["a"][0],
+        "divider_ma": [device for device in hierarchy.cell_devices(devices, "xpa.xdivider") if device.source == "0"],
+        "adaptive_ma": [device for device in hierarchy.cell_devices(devices, "xpa.xadaptive") if device.source == "0"],
+    }
+    nodes = ["vdd", "xpa.vpol", "xpa.sela", "xpa.vb0", "xpa.v2", "xpa.v1"]
+    saves = ["i(vdd)"] + [f"v({node})" for node in nodes]
+    saves += [device.current for group in blocks.values() for device in group]
+    extra = f".control\nset saved = ( {' '.join(saves)} )\n.endc\n.save {' '.join(saves)}\n"
+    deck = _compose(folder, "quiescent.sp", extra)
+    _run_ngspice(deck, folder / "quiescent.log")
+    data = wrdata.read(folder / "quiescent.txt")
+    window = tuple(1e-9 * edge for edge in QUIESCENT_WINDOW_NS)
+    early = tuple(1e-9 * edge for edge in QUIESCENT_EARLY_NS)
+
+    idd = -window_mean(data, "i(vdd)", *window)
+    idd_early = -window_mean(data, "i(vdd)", *early)
+    vdd = window_mean(data, "v(vdd)", *window)
+    figure("pdc_mw", 1e3 * idd * vdd)
+    figure("settle_pct", 100 * abs(idd - idd_early) / abs(idd))
+    for name, group in blocks.items():
+        figure(name, cell_current_ma(data, group, *window))
+    figure("vpol_v", window_mean(data, "v(xpa.vpol)", *window))
+    figure("v1_v", window_mean(data, "v(xpa.v1)", *window))
+    figure("v2_v", window_mean(data, "v(xpa.v2)", *window))
+    figure("vb0_v", window_mean(data, "v(xpa.vb0)", *window))
+    figure("sela_rest_v", window_mean(data, "v(xpa.sela)", *window))
 
 
 # SPARAM
@@ -357,12 +426,13 @@ def backoff_command():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
-        raise SystemExit("usage: python3 -m huerta_pa.benches function|compression|sparam|backoff [FOLDER]")
+        raise SystemExit("usage: python3 -m huerta_pa.benches function|compression|quiescent|sparam|backoff [FOLDER]")
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     actions = {
         "function": lambda: function_post(folder),
         "compression": compression_command,
         "sparam": lambda: sparam_post(folder),
+        "quiescent": quiescent_command,
         "backoff": backoff_command,
     }
     if argv[0] not in actions:

@@ -12,6 +12,12 @@ class Mos:
     drain: str
     gate: str
     source: str
+    model: str = "sg13_hv_nmos"
+
+    @property
+    def current(self):
+        """ngspice vector of the drain current of the kit device inside this instance."""
+        return f"@n.{self.name}.n{self.model}[ids]"
 
 
 def read_subcircuits(text):
@@ -64,7 +70,7 @@ def mos_devices(cells, top, instance, top_nodes):
         if model in MOS_MODELS:
             if len(nodes) != 4:
                 raise ValueError(f"{name}: a MOS needs four nodes")
-            found.append(Mos(name, nodes[0], nodes[1], nodes[2]))
+            found.append(Mos(name, nodes[0], nodes[1], nodes[2], model))
         elif model in cells:
             found.extend(mos_devices(cells, model, name, nodes))
     return found
@@ -88,3 +94,30 @@ def saved_nodes(devices):
         names.update((device.drain, device.gate, device.source))
     names.discard("0")
     return sorted(names)
+
+
+def power_stack(devices, cell):
+    """Input devices and cascodes of one power cell, found by their nets, not their names.
+
+    An input device has its source on ground and its drain on a cascode's source. Devices with
+    their drain on ground (shorted dummies) are neither.
+    """
+    inside = [device for device in devices if device.name.startswith(cell + ".")]
+    grounded = [device for device in inside if device.source == "0" and device.drain != "0"]
+    mid_nodes = {device.drain for device in grounded}
+    cascodes = [device for device in inside if device.source in mid_nodes]
+    sources = {device.source for device in cascodes}
+    inputs = [device for device in grounded if device.drain in sources]
+    stray = [device.name for device in grounded if device.drain not in sources]
+    if stray:
+        raise ValueError(f"{cell}: {' '.join(stray)} drive no cascode")
+    if not inputs or len(inputs) != len(cascodes):
+        raise ValueError(f"{cell}: found {len(inputs)} input devices and {len(cascodes)} cascodes")
+    return inputs, cascodes
+
+
+def cell_devices(devices, cell):
+    found = [device for device in devices if device.name.startswith(cell + ".")]
+    if not found:
+        raise ValueError(f"no MOS device found in {cell}")
+    return found

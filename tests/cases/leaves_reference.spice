@@ -37,10 +37,6 @@ XCI1 INP GP cap_cmim w=30u l=30u m=1
 XCI2 INN GN cap_cmim w=30u l=30u m=1
 XRB1 SELA GP VSS rppd w=0.5u l=6u m=1 b=0
 XRB2 SELA GN VSS rppd w=0.5u l=6u m=1 b=0
-XMI1 XP GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=4
-XMI2 XN GN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=4
-XMC1 OUTP G2P XP VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=4
-XMC2 OUTN G2N XN VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=4
 XR1 VG2 G2P VSS rppd w=1u l=10u m=1 b=0
 XR2 VG2 G2N VSS rppd w=1u l=10u m=1 b=0
 XC1 G2P VSS cap_cmim w=23.5u l=23.5u m=1
@@ -48,13 +44,25 @@ XC2 G2N VSS cap_cmim w=23.5u l=23.5u m=1
 XCW1 GP VSS cparasitic C=20f
 XCW2 GN VSS cparasitic C=20f
 XCW3 SELA VSS cparasitic C=20f
+XMCP1 OUTP G2P XP1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIP1 XP1 GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCP2 OUTP G2P XP2 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIP2 XP2 GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCP3 OUTP G2P XP3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIP3 XP3 GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCP4 OUTP G2P XP4 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIP4 XP4 GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCN1 OUTN G2N XN1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIN1 XN1 GN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCN2 OUTN G2N XN2 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIN2 XN2 GN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCN3 OUTN G2N XN3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIN3 XN3 GN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMCN4 OUTN G2N XN4 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMIN4 XN4 GN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 .ends
 
 .subckt pa_cell_b INP INN OUTP OUTN VG2 VSS
-XMI1 XP INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=8
-XMI2 XN INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=8
-XMC1 OUTP G2P XP VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=8
-XMC2 OUTN G2N XN VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=8
 XR1 VG2 G2P VSS rppd w=1u l=10u m=1 b=0
 XR2 VG2 G2N VSS rppd w=1u l=10u m=1 b=0
 XC1 G2P VSS cap_cmim w=48u l=48u m=1
@@ -63,6 +71,38 @@ XCW1 OUTP VSS cparasitic C=40f
 XCW2 OUTN VSS cparasitic C=40f
 XCW3 INP VSS cparasitic C=30f
 XCW4 INN VSS cparasitic C=30f
+XMCP1 OUTP G2P XP1 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP1 XP1 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP2 OUTP G2P XP2 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP2 XP2 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP3 OUTP G2P XP3 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP3 XP3 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP4 OUTP G2P XP4 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP4 XP4 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP5 OUTP G2P XP5 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP5 XP5 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP6 OUTP G2P XP6 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP6 XP6 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP7 OUTP G2P XP7 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP7 XP7 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCP8 OUTP G2P XP8 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIP8 XP8 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN1 OUTN G2N XN1 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN1 XN1 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN2 OUTN G2N XN2 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN2 XN2 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN3 OUTN G2N XN3 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN3 XN3 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN4 OUTN G2N XN4 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN4 XN4 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN5 OUTN G2N XN5 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN5 XN5 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN6 OUTN G2N XN6 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN6 XN6 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN7 OUTN G2N XN7 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN7 XN7 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMCN8 OUTN G2N XN8 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+XMIN8 XN8 INN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
 .ends
 
 .subckt pa_feedback INP INN OUTP OUTN VSS
