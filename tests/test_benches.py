@@ -191,6 +191,16 @@ def test_cell_current_sums_every_copy():
         benches.cell_current_ma(data, inputs, 0, 1e-9)
 
 
+def test_header_includes_skip_the_pdk(tmp_path):
+    header = (f".lib {tmp_path}/pdk/models/cornerMOShv.lib mos_tt\n"
+              f".include {tmp_path}/pdk/models/sg13g2_bondpad.lib\n"
+              f".include {tmp_path}/build/schematic/pa_cell_b.spice\n"
+              ".include build/schematic/pa_feedback.spice\n"
+              ".param vdd=3.0\n")
+    found = benches.header_includes(header, str(tmp_path / "pdk"))
+    assert found == [tmp_path / "build/schematic/pa_cell_b.spice", benches.ROOT / "build/schematic/pa_feedback.spice"]
+
+
 # FUNCTION BENCH
 
 

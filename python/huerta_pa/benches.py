@@ -167,8 +167,23 @@ def function_post(folder):
 
 # COMPRESSION
 
+def header_includes(header_text, pdk_root):
+    """Files that the run's header includes from outside the PDK: leaves kept as schematics."""
+    found = []
+    for line in header_text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            path = Path(words[1].strip("'\""))
+            if pdk_root and path.resolve().is_relative_to(Path(pdk_root).resolve()):
+                continue
+            found.append(path if path.is_absolute() else ROOT / path)
+    return found
+
+
 def _netlist_text():
     parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    parts += [path.read_text() for path in header_includes(header, os.environ.get("PDK_ROOT", ""))]
     parts += [(ROOT / name).read_text() for name in PROJECT_SPICE]
     return "\n".join(parts)
 
