@@ -4,9 +4,9 @@
 * at 0.1 dB/ns. Turn-on is the available power at which SelA has risen 50 mV.
 
 vdd vdd 0 {vdd}
-xdivider vdd 0 vpol v1 v2 vb0 pa_bias_divider
+xdivider vdd 0 vpol v1 v2 vb0 vg2 pa_bias_divider
 xadaptive inp inn v1 v2 vb0 sela 0 pa_adaptive_bias
-xa inp inn vdd vdd sela vdd 0 pa_cell_a
+xa inp inn vdd vdd sela vg2 0 pa_cell_a
 
 * DRIVE
 benvelope envelope 0 v=0.4*min(1, time/0.8n)*pow(10, max(0, time-20n)*0.1e9/20)

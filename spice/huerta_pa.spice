@@ -3,13 +3,12 @@
 .subckt huerta_pa RFIN RFOUT VDD VSS
 
 * BIAS
-xdivider VDD VSS vpol v1 v2 vb0 pa_bias_divider
+xdivider VDD VSS vpol v1 v2 vb0 vg2 pa_bias_divider
 xadaptive inp inn v1 v2 vb0 sela VSS pa_adaptive_bias
 
 * POWER CELLS
-* VG2 of both cells is tied to VDD.
-xb inp inn outp outn VDD VSS pa_cell_b
-xa inp inn outp outn sela VDD VSS pa_cell_a
+xb inp inn outp outn vg2 VSS pa_cell_b
+xa inp inn outp outn sela vg2 VSS pa_cell_a
 xfeedback inp inn outp outn VSS pa_feedback
 
 * INPUT MATCH

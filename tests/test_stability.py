@@ -206,3 +206,26 @@ def test_summary_band_edges_are_inclusive():
 def test_summary_fails_on_short_sweep(frequency):
     with pytest.raises(ValueError, match="do not cover"):
         stability.summary(frequency, band_data([3.0] * 4, [3.0] * 4))
+
+
+# LOW-FREQUENCY MARGIN
+
+LOW = np.array([0.01e9, 0.02e9, 0.05e9, 0.1e9, 1e9])
+
+
+@pytest.mark.parametrize("differential, lowest", [
+    ([ATTENUATOR_6DB, UNSTABLE, ATTENUATOR_6DB, ATTENUATOR_6DB, ATTENUATOR_6DB], 0.05e9),
+    ([UNSTABLE, ATTENUATOR_6DB, ATTENUATOR_6DB, ATTENUATOR_6DB, ATTENUATOR_6DB], 0.02e9),
+    ([ATTENUATOR_6DB] * 5, 0.01e9),
+    ([ATTENUATOR_6DB, ATTENUATOR_6DB, ATTENUATOR_6DB, UNSTABLE, ATTENUATOR_6DB], 0.1e9),
+])
+def test_stable_down_to_stops_at_the_first_unstable_point(differential, lowest):
+    common = [ATTENUATOR_6DB] * 5
+    result = stability.stable_down_to(LOW, single_ended(stack(*differential), stack(*common)))
+    assert result == lowest
+
+
+def test_stable_down_to_needs_its_start_point():
+    data = single_ended(stack(*[ATTENUATOR_6DB] * 5), stack(*[ATTENUATOR_6DB] * 5))
+    with pytest.raises(ValueError, match="no data point"):
+        stability.stable_down_to(LOW, data, f_start=0.2e9)

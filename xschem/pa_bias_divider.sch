@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {VPOL, replica of the cell B input device at 1/40
-of its width. The rppd sets about 0.15 mA. The
+of its width. The rppd sets about 0.17 mA, enough
+current that cell B does not expand in class AB
+at fast process and 85 C. The
 5.4 pF bypass is large because the balun centre tap
 carries the gates' common-mode second harmonic.} -60 -190 0 0 0.3 0.3 {}
 T {V2 near VPOL, so the full-on bias of cell A
@@ -87,7 +89,7 @@ C {opin.sym} -300 160 0 0 {name=p5 lab=V2}
 C {opin.sym} -300 200 0 0 {name=p6 lab=VB0}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP
 w=1u
-l=70u
+l=60u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -181,3 +183,97 @@ l=30u
 m=1
 spiceprefix=X
 }
+T {VG2, the cascode gate bias. Four weak-inversion diodes
+under 21 kohm sit below VDD where the threshold is low
+(fast or hot) and let VG2 rise to VDD where it is high,
+so the mid node, and the input device's gate-drain
+voltage, no longer rise as the threshold falls.} -60 1170 0 0 0.3 0.3 {}
+N 0 1330 0 1300 {lab=VDD}
+C {lab_pin.sym} 0 1300 1 0 {name=l101 sig_type=std_logic lab=VDD}
+N 0 1390 0 1420 {lab=VG2}
+C {lab_pin.sym} 0 1420 3 0 {name=l102 sig_type=std_logic lab=VG2}
+C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RG
+w=1u
+l=80u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 280 1330 280 1300 {lab=VG2}
+C {lab_pin.sym} 280 1300 1 0 {name=l103 sig_type=std_logic lab=VG2}
+N 280 1390 280 1420 {lab=G2A}
+C {lab_pin.sym} 280 1420 3 0 {name=l104 sig_type=std_logic lab=G2A}
+N 240 1360 200 1360 {lab=VG2}
+C {lab_pin.sym} 200 1360 0 0 {name=l105 sig_type=std_logic lab=VG2}
+N 280 1360 370 1360 {lab=VSS}
+C {lab_pin.sym} 370 1360 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1360 0 0 {name=MG1
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 540 1330 540 1300 {lab=G2A}
+C {lab_pin.sym} 540 1300 1 0 {name=l107 sig_type=std_logic lab=G2A}
+N 540 1390 540 1420 {lab=G2B}
+C {lab_pin.sym} 540 1420 3 0 {name=l108 sig_type=std_logic lab=G2B}
+N 500 1360 460 1360 {lab=G2A}
+C {lab_pin.sym} 460 1360 0 0 {name=l109 sig_type=std_logic lab=G2A}
+N 540 1360 630 1360 {lab=VSS}
+C {lab_pin.sym} 630 1360 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1360 0 0 {name=MG2
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 800 1330 800 1300 {lab=G2B}
+C {lab_pin.sym} 800 1300 1 0 {name=l111 sig_type=std_logic lab=G2B}
+N 800 1390 800 1420 {lab=G2C}
+C {lab_pin.sym} 800 1420 3 0 {name=l112 sig_type=std_logic lab=G2C}
+N 760 1360 720 1360 {lab=G2B}
+C {lab_pin.sym} 720 1360 0 0 {name=l113 sig_type=std_logic lab=G2B}
+N 800 1360 890 1360 {lab=VSS}
+C {lab_pin.sym} 890 1360 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1360 0 0 {name=MG3
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1060 1330 1060 1300 {lab=G2C}
+C {lab_pin.sym} 1060 1300 1 0 {name=l115 sig_type=std_logic lab=G2C}
+N 1060 1390 1060 1420 {lab=VSS}
+C {lab_pin.sym} 1060 1420 3 0 {name=l116 sig_type=std_logic lab=VSS}
+N 1020 1360 980 1360 {lab=G2C}
+C {lab_pin.sym} 980 1360 0 0 {name=l117 sig_type=std_logic lab=G2C}
+N 1060 1360 1150 1360 {lab=VSS}
+C {lab_pin.sym} 1150 1360 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1360 0 0 {name=MG4
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1340 1330 1340 1300 {lab=VG2}
+C {lab_pin.sym} 1340 1300 1 0 {name=l119 sig_type=std_logic lab=VG2}
+N 1340 1390 1340 1420 {lab=VSS}
+C {lab_pin.sym} 1340 1420 3 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1340 1360 0 0 {name=CG
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {opin.sym} -300 240 0 0 {name=p7 lab=VG2}

@@ -6,8 +6,9 @@ About 7 mA a side at VPOL.} -60 -190 0 0 0.3 0.3 {}
 T {Cascodes, same size as the input pair
 to keep the knee low at 75 mA peak} -60 150 0 0 0.3 0.3 {}
 T {Cascode gate network. 2.6 kohm from VG2 and 3.5 pF
-let the gate follow 13 to 18 % of the drain swing.} -60 1110 0 0 0.3 0.3 {}
-T {Estimated wire loads} -60 1450 0 0 0.3 0.3 {}
+let the gate follow 13 to 18 % of the drain swing.
+Each 3.5 pF is four 23.87 um cap_cmim units, since the
+layout generator stops at 30 um a side.} -60 1110 0 0 0.3 0.3 {}
 N 0 1270 0 1240 {lab=VG2}
 C {lab_pin.sym} 0 1240 1 0 {name=l17 sig_type=std_logic lab=VG2}
 N 0 1330 0 1360 {lab=G2P}
@@ -20,26 +21,90 @@ N 400 1270 400 1240 {lab=G2P}
 C {lab_pin.sym} 400 1240 1 0 {name=l21 sig_type=std_logic lab=G2P}
 N 400 1330 400 1360 {lab=VSS}
 C {lab_pin.sym} 400 1360 3 0 {name=l22 sig_type=std_logic lab=VSS}
-N 600 1270 600 1240 {lab=G2N}
-C {lab_pin.sym} 600 1240 1 0 {name=l23 sig_type=std_logic lab=G2N}
-N 600 1330 600 1360 {lab=VSS}
-C {lab_pin.sym} 600 1360 3 0 {name=l24 sig_type=std_logic lab=VSS}
-N 0 1610 0 1580 {lab=OUTP}
-C {lab_pin.sym} 0 1580 1 0 {name=l25 sig_type=std_logic lab=OUTP}
-N 0 1670 0 1700 {lab=VSS}
-C {lab_pin.sym} 0 1700 3 0 {name=l26 sig_type=std_logic lab=VSS}
-N 200 1610 200 1580 {lab=OUTN}
-C {lab_pin.sym} 200 1580 1 0 {name=l27 sig_type=std_logic lab=OUTN}
-N 200 1670 200 1700 {lab=VSS}
-C {lab_pin.sym} 200 1700 3 0 {name=l28 sig_type=std_logic lab=VSS}
-N 400 1610 400 1580 {lab=INP}
-C {lab_pin.sym} 400 1580 1 0 {name=l29 sig_type=std_logic lab=INP}
-N 400 1670 400 1700 {lab=VSS}
-C {lab_pin.sym} 400 1700 3 0 {name=l30 sig_type=std_logic lab=VSS}
-N 600 1610 600 1580 {lab=INN}
-C {lab_pin.sym} 600 1580 1 0 {name=l31 sig_type=std_logic lab=INN}
-N 600 1670 600 1700 {lab=VSS}
-C {lab_pin.sym} 600 1700 3 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=C1
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 520 1270 520 1240 {lab=G2P}
+C {lab_pin.sym} 520 1240 1 0 {name=l23 sig_type=std_logic lab=G2P}
+N 520 1330 520 1360 {lab=VSS}
+C {lab_pin.sym} 520 1360 3 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 520 1300 0 0 {name=C2
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 640 1270 640 1240 {lab=G2P}
+C {lab_pin.sym} 640 1240 1 0 {name=l25 sig_type=std_logic lab=G2P}
+N 640 1330 640 1360 {lab=VSS}
+C {lab_pin.sym} 640 1360 3 0 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=C3
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 760 1270 760 1240 {lab=G2P}
+C {lab_pin.sym} 760 1240 1 0 {name=l27 sig_type=std_logic lab=G2P}
+N 760 1330 760 1360 {lab=VSS}
+C {lab_pin.sym} 760 1360 3 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 1300 0 0 {name=C4
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 880 1270 880 1240 {lab=G2N}
+C {lab_pin.sym} 880 1240 1 0 {name=l29 sig_type=std_logic lab=G2N}
+N 880 1330 880 1360 {lab=VSS}
+C {lab_pin.sym} 880 1360 3 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 880 1300 0 0 {name=C5
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 1000 1270 1000 1240 {lab=G2N}
+C {lab_pin.sym} 1000 1240 1 0 {name=l31 sig_type=std_logic lab=G2N}
+N 1000 1330 1000 1360 {lab=VSS}
+C {lab_pin.sym} 1000 1360 3 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 1300 0 0 {name=C6
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 1120 1270 1120 1240 {lab=G2N}
+C {lab_pin.sym} 1120 1240 1 0 {name=l33 sig_type=std_logic lab=G2N}
+N 1120 1330 1120 1360 {lab=VSS}
+C {lab_pin.sym} 1120 1360 3 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1120 1300 0 0 {name=C7
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
+N 1240 1270 1240 1240 {lab=G2N}
+C {lab_pin.sym} 1240 1240 1 0 {name=l35 sig_type=std_logic lab=G2N}
+N 1240 1330 1240 1360 {lab=VSS}
+C {lab_pin.sym} 1240 1360 3 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1240 1300 0 0 {name=C8
+model=cap_cmim
+w=23.87u
+l=23.87u
+m=1
+spiceprefix=X
+}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 80 0 0 {name=p3 lab=OUTP}
@@ -63,40 +128,6 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-}
-C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=C1
-model=cap_cmim
-w=48u
-l=48u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=C2
-model=cap_cmim
-w=48u
-l=48u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 0 1640 0 0 {name=CW1
-model=cparasitic
-C=40f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 200 1640 0 0 {name=CW2
-model=cparasitic
-C=40f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 400 1640 0 0 {name=CW3
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 600 1640 0 0 {name=CW4
-model=cparasitic
-C=30f
-spiceprefix=X
 }
 N 80 -30 80 -60 {lab=OUTP}
 C {lab_pin.sym} 80 -60 1 0 {name=lp1 sig_type=std_logic lab=OUTP}

@@ -332,8 +332,8 @@ def _child_cpu():
 
 # QUIESCENT
 
-QUIESCENT_WINDOW_NS = (150.0, 200.0)
-QUIESCENT_EARLY_NS = (100.0, 150.0)
+QUIESCENT_WINDOW_NS = (1300.0, 1500.0)
+QUIESCENT_EARLY_NS = (1100.0, 1300.0)
 
 
 def quiescent_command():
@@ -391,6 +391,7 @@ def sparam_post(folder):
         summary = stability.summary(frequency, s)
         for key, value in summary.items():
             figure(f"{key}_{state}", value)
+        figure(f"f_stable_down_to_{state}", stability.stable_down_to(frequency, s))
         for key in ("k_min", "k_cm_min"):
             worst[key] = min(worst.get(key, math.inf), summary[key])
         for key in ("delta_max", "delta_cm_max"):

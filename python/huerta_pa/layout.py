@@ -14,6 +14,7 @@ TIMEOUT = 900  # seconds per cell
 POLY = (5, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+EXTBLOCK_ENCLOSURE = 0.18  # um
 
 
 class LayoutError(Exception):
@@ -40,8 +41,10 @@ def add_extblock(gds):
         bodies = db.Region(cell.shapes(polyres))
         if bodies.is_empty():
             continue
+        # Magic writes the body on PolyRes alone, with GatPoly only under the contact heads, so the
+        # block covers both and encloses the poly by 0.18 um (Rppd.d).
         strips = db.Region(cell.shapes(poly)).interacting(bodies)
-        cell.shapes(extblock).insert(strips)
+        cell.shapes(extblock).insert((strips + bodies).merged().sized(round(EXTBLOCK_ENCLOSURE / layout.dbu)))
     layout.write(str(gds))
 
 

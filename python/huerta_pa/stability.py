@@ -89,3 +89,24 @@ def summary(frequency_hz, s, f_low=0.1e9, f_high=10e9):
         "delta_cm_max": float(np.max(delta_cm)),
         "f_k_min": float(frequency[band][worst]),
     }
+
+
+def stable_down_to(frequency_hz, s, f_start=0.1e9):
+    """Lowest frequency down to which differential K stays above 1 without a break from f_start.
+
+    Returns f_start itself when K is not above 1 there, and the lowest point of the data when K
+    stays above 1 all the way down.
+    """
+    frequency = _frequency(frequency_hz)
+    s = _sparameters(s, frequency.size, 4)
+    below = frequency <= float(f_start) * (1 + TOLERANCE_HZ)
+    if not np.any(below) or frequency[below][-1] < float(f_start) * (1 - TOLERANCE_HZ):
+        raise ValueError(f"no data point at {float(f_start):.6g} Hz")
+    differential, _ = mixed_mode(frequency[below], s[below])
+    k, _ = rollett(differential)
+    lowest = frequency[below][-1]
+    for index in range(k.size - 1, -1, -1):
+        if k[index] <= 1:
+            break
+        lowest = frequency[below][index]
+    return float(lowest)
