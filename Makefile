@@ -1,13 +1,16 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=python $(PYTHON)
 
-.PHONY: netlist layout test clean golden plots
+.PHONY: netlist layout extracted test clean golden plots
 
 netlist:
 	$(RUN) -m huerta_pa.netlist
 
 layout:
 	$(RUN) -m huerta_pa.layout $(CELLS)
+
+extracted:
+	$(RUN) -m huerta_pa.fingers $(CELLS)
 
 test:
 	$(RUN) -m pytest -q

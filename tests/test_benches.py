@@ -140,8 +140,8 @@ def test_unterminated_subcircuit_fails():
 # the other, and a shorted dummy at a row end.
 EXTRACTED = """
 .subckt pa_cell_b INP INN OUTP OUTN VG2 VSS
-X0 a_110_n40# INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
-X1 OUTP G2P a_110_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X0 VSS INP a_110_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
+X1 a_110_n40# G2P OUTP VSS sg13_hv_nmos w=80u l=0.45u ng=8
 X2 OUTP G2P a_370_n40# VSS sg13_hv_nmos w=80u l=0.45u ng=8
 X3 a_370_n40# INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
 X4 a_630_n40# INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
@@ -167,10 +167,14 @@ def test_power_stack_by_nets_on_magic_names():
     assert {device.gate for device in inputs} == {"xpa.inp", "xpa.inn"}
     assert {device.gate for device in cascodes} == {"xpa.xb.g2p", "xpa.xb.g2n"}
     assert inputs[0].current == "@n.xpa.xb.x0.nsg13_hv_nmos[ids]"
+    # X0 and X1 are written source first, as Magic may write a finger; both come back turned
+    assert (inputs[0].drain, inputs[0].source) == ("xpa.xb.a_110_n40#", "0")
+    turned = next(device for device in cascodes if device.name == "xpa.xb.x1")
+    assert (turned.drain, turned.source) == ("xpa.outp", "xpa.xb.a_110_n40#")
 
 
 def test_power_stack_without_cascodes_fails():
-    broken = EXTRACTED.replace("OUTP G2P a_110_n40#", "OUTP G2P a_999_n40#")
+    broken = EXTRACTED.replace("a_110_n40# G2P OUTP", "a_999_n40# G2P OUTP")
     with pytest.raises(ValueError, match="xpa.xb.x0 drive no cascode"):
         hierarchy.power_stack(hierarchy.pa_devices(broken), "xpa.xb")
 

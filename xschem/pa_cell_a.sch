@@ -9,7 +9,6 @@ T {Input and cascode pairs, a quarter of cell B,
 T {Cascode gate network. 0.83 pF, lighter than
 cell B's for the smaller cascode, keeps the
 gate following at 13 to 18 % of the drain swing.} -60 1790 0 0 0.3 0.3 {}
-T {Estimated wire loads} -60 2130 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=INP}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=INP}
 N 0 30 0 60 {lab=GP}
@@ -42,18 +41,6 @@ N 600 1950 600 1920 {lab=G2N}
 C {lab_pin.sym} 600 1920 1 0 {name=l31 sig_type=std_logic lab=G2N}
 N 600 2010 600 2040 {lab=VSS}
 C {lab_pin.sym} 600 2040 3 0 {name=l32 sig_type=std_logic lab=VSS}
-N 0 2290 0 2260 {lab=GP}
-C {lab_pin.sym} 0 2260 1 0 {name=l33 sig_type=std_logic lab=GP}
-N 0 2350 0 2380 {lab=VSS}
-C {lab_pin.sym} 0 2380 3 0 {name=l34 sig_type=std_logic lab=VSS}
-N 200 2290 200 2260 {lab=GN}
-C {lab_pin.sym} 200 2260 1 0 {name=l35 sig_type=std_logic lab=GN}
-N 200 2350 200 2380 {lab=VSS}
-C {lab_pin.sym} 200 2380 3 0 {name=l36 sig_type=std_logic lab=VSS}
-N 400 2290 400 2260 {lab=SELA}
-C {lab_pin.sym} 400 2260 1 0 {name=l37 sig_type=std_logic lab=SELA}
-N 400 2350 400 2380 {lab=VSS}
-C {lab_pin.sym} 400 2380 3 0 {name=l38 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 80 0 0 {name=p3 lab=OUTP}
@@ -123,21 +110,6 @@ model=cap_cmim
 w=23.5u
 l=23.5u
 m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 0 2320 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 200 2320 0 0 {name=CW2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 400 2320 0 0 {name=CW3
-model=cparasitic
-C=20f
 spiceprefix=X
 }
 N 80 650 80 620 {lab=OUTP}

@@ -81,7 +81,7 @@ def cell_current_ma(data, inputs, start, stop):
     for device in inputs:
         if device.current not in data:
             raise ValueError(f"current of {device.name} was not saved")
-        total += window_mean(data, device.current, start, stop)
+        total += abs(window_mean(data, device.current, start, stop))
     return 1e3 * total
 
 
@@ -90,7 +90,11 @@ def power_stacks(devices):
 
 
 def device_stress(data, devices, start, stop):
-    """Largest |Vds| and |Vgd| over every listed MOS between start and stop."""
+    """Largest |Vds| and |Vgd| over every listed MOS between start and stop.
+
+    The gate is taken against both diffusions, since an extracted finger may name them in either
+    order.
+    """
     time_s = data["time"]
     inside = (time_s >= start) & (time_s <= stop)
     if np.count_nonzero(inside) < 16:
@@ -108,8 +112,10 @@ def device_stress(data, devices, start, stop):
     worst_vds = worst_vgd = ""
     for device in devices:
         drain = node(device.drain)
-        across = float(np.max(np.abs(drain - node(device.source))))
-        gate_drain = float(np.max(np.abs(node(device.gate) - drain)))
+        source = node(device.source)
+        gate = node(device.gate)
+        across = float(np.max(np.abs(drain - source)))
+        gate_drain = float(max(np.max(np.abs(gate - drain)), np.max(np.abs(gate - source))))
         if across > vds:
             vds, worst_vds = across, device.name
         if gate_drain > vgd:
@@ -343,8 +349,8 @@ def quiescent_command():
     blocks = {
         "cell_b_ma": stacks["b"][0],
         "cell_a_ma": stacks["a"][0],
-        "divider_ma": [device for device in hierarchy.cell_devices(devices, "xpa.xdivider") if device.source == "0"],
-        "adaptive_ma": [device for device in hierarchy.cell_devices(devices, "xpa.xadaptive") if device.source == "0"],
+        "divider_ma": hierarchy.grounded(hierarchy.cell_devices(devices, "xpa.xdivider")),
+        "adaptive_ma": hierarchy.grounded(hierarchy.cell_devices(devices, "xpa.xadaptive")),
     }
     nodes = ["vdd", "xpa.vpol", "xpa.sela", "xpa.vb0", "xpa.v2", "xpa.v1"]
     saves = ["i(vdd)"] + [f"v({node})" for node in nodes]

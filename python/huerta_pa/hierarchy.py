@@ -96,19 +96,45 @@ def saved_nodes(devices):
     return sorted(names)
 
 
+def reversed_mos(device):
+    return Mos(device.name, device.source, device.gate, device.drain, device.model)
+
+
+def grounded(devices):
+    """Devices with one diffusion on ground, turned so that it is their source.
+
+    Magic names a finger's diffusions in either order, so drain and source are not read from the
+    netlist's order here.
+    """
+    found = []
+    for device in devices:
+        if device.source == "0" and device.drain != "0":
+            found.append(device)
+        elif device.drain == "0" and device.source != "0":
+            found.append(reversed_mos(device))
+    return found
+
+
 def power_stack(devices, cell):
     """Input devices and cascodes of one power cell, found by their nets, not their names.
 
-    An input device has its source on ground and its drain on a cascode's source. Devices with
-    their drain on ground (shorted dummies) are neither.
+    An input device has one diffusion on ground and the other on a mid node, and a cascode has
+    one diffusion on a mid node. Both come back turned so that the mid node is the input's drain
+    and the cascode's source. Devices with every diffusion on ground (shorted dummies) are neither.
     """
     inside = [device for device in devices if device.name.startswith(cell + ".")]
-    grounded = [device for device in inside if device.source == "0" and device.drain != "0"]
-    mid_nodes = {device.drain for device in grounded}
-    cascodes = [device for device in inside if device.source in mid_nodes]
+    inputs = grounded(inside)
+    mid_nodes = {device.drain for device in inputs}
+    cascodes = []
+    for device in inside:
+        if "0" in (device.drain, device.source):
+            continue
+        if device.source in mid_nodes and device.drain not in mid_nodes:
+            cascodes.append(device)
+        elif device.drain in mid_nodes and device.source not in mid_nodes:
+            cascodes.append(reversed_mos(device))
     sources = {device.source for device in cascodes}
-    inputs = [device for device in grounded if device.drain in sources]
-    stray = [device.name for device in grounded if device.drain not in sources]
+    stray = [device.name for device in inputs if device.drain not in sources]
     if stray:
         raise ValueError(f"{cell}: {' '.join(stray)} drive no cascode")
     if not inputs or len(inputs) != len(cascodes):
