@@ -11,10 +11,12 @@ Gain collapse from the model's gate resistance
 The first cell B (640 um a side as one 64-finger instance) gave 6.3 dB at RFIN to RFOUT with a
 matched input. A one-device AC run showed a series input resistance of 36 ohm that did not
 change with the finger count. The kit's sg13_hv_nmos card carries ``rgo = 35`` ohm per
-instance, which ``nf`` does not divide. The input pairs are now 8 copies (m=8) in cell B and 4
-in cell A, which divides that resistance by the copy count. Gain rose to 11.7 dB. A drawn
-device will have its own gate resistance, so the extracted netlist must be checked for the
-same effect once the cells are laid out.
+instance, which ``nf`` does not divide. The input pairs became 8 copies in cell B and 4 in
+cell A, which divides that resistance by the copy count. Gain rose to 11.7 dB. The copies were
+first written as ``m=8`` on one instance with one mid node a side. They are now separate
+instances, each input device with its own cascode and mid node, so that a layout of separate
+pairs can match in LVS and each copy draws its own mismatch. The extracted netlists are checked
+for the same effect (see "Extracted fingers" below).
 
 Cascode gate following too much
 -------------------------------
@@ -102,3 +104,100 @@ Discharge device
 M3 conducts only when SelA is more than one PMOS threshold, or one junction drop, above VB0.
 SelA rises by about 0.27 V, so M3 never conducts in these runs and the decay is set by the
 SelA return resistor.
+
+Gate-drain stress at fast process and 85 C
+------------------------------------------
+
+With the fifth corner (ff_hot) the compression bench at 3.3 V gave 3.77 V of \|Vgd\| on cell
+B's input devices, against 2.93 V of \|Vds\| on the cascodes. The stack's sum (drain peak less
+input-gate trough, ``stack_sum_v``) was 6.70 V, so the stress was badly split rather than too
+large. With the cascode gates at VDD the mid node peaks near VG2 less one threshold, and the
+threshold is lowest at fast process and 85 C, so the input device takes the difference. At
+ss_cold the split went the other way (3.39 V on the cascode, 2.99 V on the input device).
+
+VG2 now comes from its own divider tap, four weak-inversion diode-connected sg13_hv_nmos
+(20 um each) under 21 kohm of rppd. Where the threshold is high the diodes barely conduct and
+VG2 sits at VDD (3.29 V at ss_cold and 3.3 V). Where it is low VG2 falls (3.18 V at tt, 3.10 V at
+ff_cold, 2.95 V at ff_hot, all at 3.3 V, from a DC run of the tap alone). Three attempts were run
+through the compression bench on the schematic:
+
+1. The tap alone, diodes of 20 um. At ff_hot and 3.3 V \|Vgd\| fell to 3.55 V, but the gain
+   flatness rose to 1.51 dB.
+2. Diodes of 40 um and V2 lowered by 45 mV. \|Vgd\| was 3.47 V, but at ff_hot and 3.0 V the
+   flatness reached 1.61 dB with V2 unchanged and 1.51 dB with it lowered. The levels show why.
+   Cell B alone expanded by 0.5 dB before SelA moved, because the lower VG2 cost it current
+   through the input device's drain voltage and left it nearer class B. Reverted.
+3. The 20 um tap with the VPOL tap's rppd shortened from 70 um to 60 um, which raises cell B's
+   current by about 10 %. At ff_hot the flatness fell to 1.11 dB (3.0 V) and 1.09 dB (3.3 V),
+   and \|Vgd\| to 3.33 V. The same VPOL with VG2 back at VDD gave 3.57 V, so the tap is needed.
+   Kept.
+
+The drain damping resistor added for stability (below) asks for a little more drive. With it,
+the schematic's worst stress at 3.3 V is 3.44 V (\|Vgd\|, ff_hot) and 3.38 V (\|Vds\|, ss_cold),
+and the worst stack sum 6.58 V, in a run of every corner through ``signoff sim`` on the
+schematic. The quiescent power at tt and 3.3 V is 50.7 mW.
+
+Quiescent bench read before the bias settled
+--------------------------------------------
+
+The quiescent bench read the supply current from 150 to 200 ns after a 20 ns supply ramp. The
+VPOL tap (18 kohm into 5.4 pF) was still moving then, and the two windows differed by 15.8 %,
+so the 49.3 mW reported for the first cut was not a settled figure. The new VG2 tap (21 kohm
+into the cascode-gate capacitors) is slower still. The bench now runs to 1.5 us, reads from
+1.3 us on, and the project row ``quiescent_settled`` holds the change between its last two
+windows under 1 %. The settled figure at tt and 3.3 V is 50.7 mW (0.03 % change).
+
+Stability margin at the bottom of the band
+------------------------------------------
+
+The least differential K was 1.01 to 1.03 at every corner, at 100 MHz, with SelA forced the
+worse state, and only 1.02 to 1.05 up to 1 GHz. The cascode core has almost no loss there, so
+K sits near 1 over a wide band. Runs of the sparam deck at ff_cold (the worst corner) from
+10 MHz:
+
+- feedback resistor doubled: K fell to 0.92 near 1.4 GHz;
+- feedback resistor halved: 0.007 lower at 100 MHz;
+- feedback capacitor doubled: 0.004 higher;
+- 2 kohm between the input gates: K of 1.058, but 0.9 dB less gain at tt with the input match
+  unchanged;
+- 2 kohm between the drains: K of 1.067 with SelA forced and 1.083 at rest, for 0.5 dB of
+  gain.
+
+The drain resistor (rppd, 2 um by 15 um) is kept in the feedback cell. The least K on the
+schematic is now 1.067 at ff_cold, and K stays above 1 down to 18 to 28 MHz at every corner
+(``f_stable_down_to_rest`` and ``_forced``). The higher VPOL current returns the gain.
+
+Extracted fingers and the kit's gate resistance
+-----------------------------------------------
+
+Magic writes every gate finger of the kit's multi-finger device as its own instance, so the
+drawn cell B extracted as 256 devices of 10 um and cell A as 64, against the schematics' 32 and
+16. The kit's sg13_hv_nmos card adds its fixed 35 ohm gate resistance once per instance, so the
+per-finger netlist has an eighth of cell B's modelled gate resistance. On it the function bench
+gave 12.53 dB at tt against 11.11 dB on the schematic, and the compression bench had not
+finished its first transient after 4.4 CPU minutes.
+
+``make extracted`` therefore merges the fingers of each copy back into one device with ``ng``
+fingers (python/huerta_pa/fingers.py). Fingers are merged only where they share gate, bulk,
+length and both diffusion nets, so separate copies, which have their own mid nodes, stay
+separate. The merged netlists hold 32 and 16 power devices, as the schematics do, plus the
+shorted dummies, and every wiring capacitor of Magic's extraction. The cells' own sign-off
+configurations and the whole-PA configuration simulate them through ``extracted``, and signoff
+holds them to the schematic and to Magic's capacitance. On them the function bench gives
+11.37 dB at tt with both power cells drawn, 0.25 dB above the schematic, and cell B's
+quiescent current is the same to 0.01 %.
+
+Magic also writes a finger's diffusions in either order, so the benches' device lookup now
+turns each device so that its grounded diffusion (input devices) or its mid node (cascodes)
+is the source, and the stress figures take the gate against both diffusions.
+
+Adaptive bias at back-off
+-------------------------
+
+At 6 dB back-off the adaptive bias saved only 0.15 PAE points over cell A forced on (backoff
+bench, tt, schematic), because forcing the quarter-size cell A on costs about 3 mA. One attempt
+was made to give cell A a larger share of the peak current before the sizes were frozen:
+cell A widened to 6 pairs a side and cell B cut to 6. The back-off gain fell to -0.16 points,
+since cell B's class-AB current fell no faster than cell A's forced current rose, and the gain
+at ss_hot fell to 6.57 dB, under the 7 dB row. The sizes were kept. The stretch row stays
+missed, with its best figure printed by CI.

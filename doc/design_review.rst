@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, by reading the specification, the plan and
 the locked limits and working concrete cases by hand. A second reading of the plan added
 four cases (R1 to R4). One more fault (S1) was found by simulation while the first-cut
-transistors were brought up. The table keeps each failing case, its fix and what covers it
-now. "Row" means a row of ``signoff/huerta_pa.toml`` or of the locked limits that it
+transistors were brought up. The first cut was then reviewed by reading its netlists and
+benches and by runs outside CI (RV1 to RV6), and the updated plan once more (RV7 to RV10).
+The table keeps each failing case, its fix and what covers it now. "Row" means a row of ``signoff/huerta_pa.toml`` or of the locked limits that it
 includes, judged by ``signoff run`` in CI.
 
 .. list-table::
@@ -24,32 +25,39 @@ includes, judged by ``signoff run`` in CI.
      - SelA biases cell A's input gates through 3.3 kohm, behind cap_cmim coupling. Both
        cells' cascode gates have their own VDD-fed network.
      - Rows stress_vds and stress_vgd at 3.3 V at every corner, over every RF cycle of every
-       level and a packet start. The ladder with SelA held at VB0 is not run yet.
+       level and a packet start. The ladder with SelA held at VB0 was run once outside CI (tt,
+       3.3 V, schematic, to +11.5 dBm and a packet start): cell A's devices peaked at 3.26 V
+       \|Vds\| and 3.11 V \|Vgd\|, no more than with the adaptive bias working.
    * - DR2
      - A stack of equal diodes gives overdrives of (VDD - sum of Vth)/N, so cell B's current
        falls 4 to 5 times from tt at 3.3 V to ss_cold at 3.0 V.
      - serious
      - Each divider tap is a diode-connected replica fed by its own rppd from VDD. VPOL
        mirrors cell B at 1/40 of its width.
-     - Function and compression benches at ss_cold and ss_hot at 3.0 V, printing cell B's
-       current (``function.cell_b_ma``); quiescent row at tt and 3.3 V. The divider DC run
-       over supplies is not run yet.
+     - Compression bench at every corner, printing cell B's current (``compression.cell_b_ma``);
+       quiescent row at tt and 3.3 V. The divider run over both supplies at tt, ss_cold and
+       ff_cold (quiescent bench, schematic, outside CI) gave cell B 11.2 to 17.0 mA, a ratio of
+       1.52 against the plan's 1.5. The miss is at ff_cold and 3.3 V, after VPOL was raised for
+       RV4, and no row is affected (gain at least 9.3 dB, quiescent 50.7 mW at tt and 3.3 V).
    * - DR3
      - A 120 to 150 ohm load line with 2.5 dB of output loss gives 14.6 dBm at ss_hot.
      - serious
      - Load line fitted to 115 ohm differential at the drains. An AC calculation of the
        fitted lumped network, not kept as a bench, gives 0.8 dB of output loss.
-     - Row ocp1db at every corner, ss_hot included. The run at both ends of the load-line
-       range is not made yet.
+     - Row ocp1db at every corner, ss_hot included. The match was refitted for 110 and 120 ohm
+       and run once at tt and 3.0 V (schematic, outside CI): OCP1dB 18.74 and 18.43 dBm, PAE
+       32.1 and 32.0 %, against 18.60 dBm at 114 ohm.
    * - DR4
      - A cascode gate that follows a third of the drain swing lifts the input device's
        |Vgd| to 3.6 to 4.0 V at 3.3 V.
      - serious
      - Cascode gate capacitors sized for 13 to 18 % following over the corners (3.5 pF in
        cell B, 0.83 pF in cell A).
-     - Compression bench at 3.3 V at every corner, printing |Vds|, |Vgd| and both following
-       fractions. The sweep of the cascode gate capacitor is not made yet; three points of it
-       are in doc/design_notes.rst.
+     - Compression bench at 3.3 V at every corner, printing \|Vds\|, \|Vgd\|, the stack's sum
+       and both following fractions. The cascode-gate capacitor was swept at tt and 3.3 V
+       (schematic, outside CI): at 0.7, 1.0 and 1.4 times its area cell B's cascode took 3.22,
+       3.27 and 3.31 V and its input device 3.25, 3.08 and 3.05 V, with the sum fixed at 6.2 to
+       6.4 V.
    * - DR5
      - A model without the knee reads OCP1dB about 1 dB high at 3.0 V.
      - serious
@@ -72,8 +80,9 @@ includes, judged by ``signoff run`` in CI.
      - minor
      - One staircase of 29 levels a supply, 2 to 3 dB steps far from compression and 0.5 dB
        near it, 8 ps output grid.
-     - The compression bench prints its CPU time (``cpu_s``). The extracted run on 2 cores is
-       not made yet.
+     - The compression bench prints its CPU time (``cpu_s``): 150 s at tt and 3.0 V on the
+       schematic, whose power cells are now 48 separate devices. Extracted runs take the
+       merged netlists (see RV5). The run on 2 cores is not made.
    * - R1
      - The K bench with the source, baluns, match and antenna load inside counts their loss
        as part of the two-port, so an unstable core passes.
@@ -107,6 +116,91 @@ includes, judged by ``signoff run`` in CI.
      - serious
      - G2 is pulled up to V2 instead of VDD.
      - Rows stress_vds and stress_vgd, packet start.
+   * - RV1
+     - Fast process, 85 C, 3.3 V, IP1dB + 3 dB: 3.77 V \|Vgd\| on cell B's input devices. No
+       corner combined fast with hot.
+     - serious
+     - Corner ff_hot added to the locked limits. The circuit is mended as RV9 says.
+     - Rows stress_vds and stress_vgd at ff_hot and 3.3 V: 3.44 V worst on the schematic.
+   * - RV2
+     - M3 never conducts inside SelA's 0.27 V span, and the decay (about 70 ns) misses 50 ns.
+     - serious
+     - RV2_FIX
+     - RV2_COVER
+   * - RV3
+     - Least differential K 1.009 at ff_cold, 100 MHz, SelA forced. Extraction can take it
+       under 1.
+     - serious
+     - 2 kohm rppd across the drains in the feedback cell (doc/design_notes.rst, "Stability
+       margin"). The sparam bench sweeps from 10 MHz and prints where the least K sits and how
+       far down K stays above 1.
+     - Rows stability_k and stability_delta at every corner on the extracted power cells. On
+       the schematic the least K is 1.067 (ff_cold), and K stays above 1 down to 18 to 28 MHz.
+   * - RV4
+     - Flatness set by expansion, 1.30 dB at fast process, 85 C, 3.0 V.
+     - moderate
+     - VPOL current raised by about 10 %, which removes cell B's own class-AB expansion at
+       ff_hot. The first VG2 attempts had taken it to 1.61 dB (design notes).
+     - Row gain_flatness at ff_hot (locked): 1.20 dB on the schematic.
+   * - RV5
+     - An extracted netlist with another device count moves the gain through the card's gate
+       resistance, for reasons that are not the layout's.
+     - serious for the layout
+     - Magic extracts one device a finger (256 in cell B, 64 in cell A). ``make extracted``
+       merges each copy's fingers back into one device, so the simulated netlists hold 32 and
+       16 power devices, as the schematics do.
+     - tests/test_fingers.py; the cells' configurations hold the merged netlists to the
+       schematic (lvs, pex). Per-finger netlist: 12.53 dB at tt; merged: 11.37 dB; schematic:
+       11.11 dB (function bench).
+   * - RV6
+     - The adaptive bias gains 0.13 PAE points at 6 dB back-off over cell A forced on, against
+       the stretch row's 1.5.
+     - moderate (stretch)
+     - One attempt was run and not kept: cell A given 6 pairs a side and cell B cut to 6, so
+       that more of the peak current comes from the class-C cell. The PAE gain at 6 dB
+       back-off fell to -0.16 points (0.15 points before, tt, schematic), and the gain at
+       ss_hot fell to 6.57 dB, under the 7 dB row (design notes).
+     - Stretch row backoff_pae at tt.
+   * - RV7
+     - One mid node a side shared by m=8 (m=4) devices cannot match a layout of separate pairs,
+       and the benches found devices by instance name.
+     - serious
+     - Cell B and cell A are drawn as 8 and 4 separate pairs a side, each with its own mid node.
+       The benches find input devices and cascodes by their nets, in either diffusion order,
+       and sum the current over every copy.
+     - LVS of both cells; tests/test_benches.py (Magic-style names, copies, reversed fingers,
+       a missing cascode); cell B's quiescent current equal to 0.01 % between schematic and
+       extracted runs at tt.
+   * - RV8
+     - Straps sized for the 3.0 V case, and nothing in CI checks current density.
+     - serious for lifetime
+     - Each strap in layout/pa_cell_b.tcl and layout/pa_cell_a.tcl is sized for its current at
+       3.3 V and IP1dB + 3 dB by the kit's DC limits at 105 C, which cover the junction.
+       The kit gives no RMS limit, so peak currents are held to the DC figures.
+     - Read from the layout scripts, where each strap states its current and width. Not run in
+       CI.
+   * - RV9
+     - No cascode-gate fraction meets a 0.15 V margin at ff_hot; the stack's sum there was
+       7.16 V.
+     - serious
+     - VG2 from a threshold-tracking tap of four weak-inversion diodes (doc/design_notes.rst,
+       "Gate-drain stress"), with the VPOL change of RV4.
+     - Rows stress_vds and stress_vgd (locked). The compression bench prints ``stack_sum_v``:
+       6.58 V worst on the schematic, at ff_hot.
+   * - RV10
+     - A model of DC cells has almost no AM-PM, so its EVM can pass where the transistors fail.
+     - serious for the model
+     - Cell input admittance against gate amplitude and SelA, placed on the model's gate node.
+     - Not covered yet: the model is not built (signoff/pending).
+   * - X1
+     - Crossings of passives against transistors, run once outside CI: slow devices with
+       best-case passives at -40 C and fast devices with worst-case passives at 85 C, 3.0 V,
+       with compression at 3.0 and 3.3 V.
+     - none found
+     - Every row met. The closest case is 3.44 V \|Vds\| at the fast crossing and 3.3 V, on
+       cell A's cascode at a packet start. OCP1dB 17.9 dBm, K 1.084, flatness 1.07 dB at worst.
+     - Schematic runs of function, compression and sparam from a scratch configuration, not
+       kept as rows.
 
 Stability with SelA at V2 and in common mode is run by the sparam bench in both SelA states.
 Common-mode K is printed (``k_cm_min``) and not judged.

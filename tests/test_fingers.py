@@ -42,6 +42,21 @@ def test_fingers_of_one_copy_become_one_device():
     assert value(merged["X6"], "ng") == 1
 
 
+def test_copies_that_the_schematic_draws_apart_stay_apart():
+    schematic = "\n".join(f"XM{k} MID2 IN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1" for k in range(3))
+    merged = devices(fingers.merge(EXTRACTED, fingers.schematic_copies(schematic)))
+    assert sorted(merged) == ["X0", "X3", "X3_1", "X3_2", "X6"]
+    assert value(merged["X3"], "w") == pytest.approx(10e-6)
+    assert value(merged["X3_2"], "ng") == 1
+    assert value(merged["X0"], "ng") == 3
+
+
+def test_fingers_that_do_not_split_into_the_copies_fail():
+    schematic = "\n".join(f"XM{k} MID2 IN VSS VSS sg13_hv_nmos w=5u l=0.45u" for k in range(2))
+    with pytest.raises(fingers.MergeError, match="do not split"):
+        fingers.merge(EXTRACTED, fingers.schematic_copies(schematic))
+
+
 def test_other_lines_are_kept_in_place():
     lines = fingers.merge(EXTRACTED).splitlines()
     assert "X7 OUT mid1 VSS rppd w=1u l=10u" in lines

@@ -8,19 +8,29 @@ T {Detector coupling, 54 fF against about 30 fF
 of M1 gate, so M1 sees two thirds of the gate swing
 and turns on near IP1dB less 4 dB} -60 -190 0 0 0.3 0.3 {}
 T {Detector M1, a few uA a side at rest
-mirrored from the V1 tap} -60 150 0 0 0.3 0.3 {}
-T {Pull-up to V2 and envelope filter,
-5.3 kohm and 1.35 pF (about 7 ns).
-G2 idles at V2, which holds M2 off. A pull-up
-to VDD put 4 V across M1's gate and drain
-at a packet start.} -60 490 0 0 0.3 0.3 {}
-T {M2 in its own well at V2. Wide because its gate
-has only V2 less one threshold of headroom.} -60 830 0 0 0.3 0.3 {}
-T {SelA return to VB0, 5.9 kohm for a fast decay} -60 1170 0 0 0.3 0.3 {}
-T {Discharge device M3. Bulk is tied to drain
-so its source junction clamps SelA
-0.6 V above VB0.} -60 1510 0 0 0.3 0.3 {}
-T {Estimated wire loads} -60 1850 0 0 0.3 0.3 {}
+mirrored from the V1 tap. Each side is two
+5 um halves, drawn as a common-centroid
+row A B B A.} -60 150 0 0 0.3 0.3 {}
+T {Pull-up to V2 and envelope filter, 5.3 kohm
+against M2's gate (about 2 pF) and a small MIM,
+about 12 ns. G2 idles at V2, which holds M2 off.
+A pull-up to VDD put 4 V across M1's gate and
+drain at a packet start.} -60 490 0 0 0.3 0.3 {}
+T {M2 in its own well at V2. Its gate has only V2
+less one threshold of headroom, and it must hold
+SelA at 0.8 of its span against the 1.2 kohm
+return at ss_cold, hence 1000 um.} -60 830 0 0 0.3 0.3 {}
+T {SelA return to VB0, 1.2 kohm. With cell A's gate
+network it sets the decay tail, under 50 ns at ss_hot.
+Lower values lift VB0 further during a burst, and the
+VB0 tap then recovers more slowly than SelA.} -60 1170 0 0 0.3 0.3 {}
+T {Discharge device M3, source on SELA, gate on VSS,
+drain and n-well on VB0 (bulk tied to drain in metal).
+The channel opens near the top of the span, where SelA
+passes one PMOS threshold, so it clips SelA's kick when
+the drive stops and starts the decay. 20 um draws about
+14 uA at ss_cold, little beside M2's current there, and
+about 27 uA at ff_hot, where it trims the top of SelA.} -60 1510 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=INP}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=INP}
 N 0 30 0 60 {lab=DP}
@@ -53,6 +63,22 @@ N 300 340 260 340 {lab=DN}
 C {lab_pin.sym} 260 340 0 0 {name=l15 sig_type=std_logic lab=DN}
 N 340 340 430 340 {lab=VSS}
 C {lab_pin.sym} 430 340 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 600 310 600 280 {lab=G2}
+C {lab_pin.sym} 600 280 1 0 {name=l40 sig_type=std_logic lab=G2}
+N 600 370 600 400 {lab=VSS}
+C {lab_pin.sym} 600 400 3 0 {name=l41 sig_type=std_logic lab=VSS}
+N 560 340 520 340 {lab=DP}
+C {lab_pin.sym} 520 340 0 0 {name=l42 sig_type=std_logic lab=DP}
+N 600 340 690 340 {lab=VSS}
+C {lab_pin.sym} 690 340 0 1 {name=l43 sig_type=std_logic lab=VSS}
+N 860 310 860 280 {lab=G2}
+C {lab_pin.sym} 860 280 1 0 {name=l44 sig_type=std_logic lab=G2}
+N 860 370 860 400 {lab=VSS}
+C {lab_pin.sym} 860 400 3 0 {name=l45 sig_type=std_logic lab=VSS}
+N 820 340 780 340 {lab=DN}
+C {lab_pin.sym} 780 340 0 0 {name=l46 sig_type=std_logic lab=DN}
+N 860 340 950 340 {lab=VSS}
+C {lab_pin.sym} 950 340 0 1 {name=l47 sig_type=std_logic lab=VSS}
 N 0 650 0 620 {lab=V2}
 C {lab_pin.sym} 0 620 1 0 {name=l17 sig_type=std_logic lab=V2}
 N 0 710 0 740 {lab=G2}
@@ -77,18 +103,10 @@ N 80 1670 80 1640 {lab=SELA}
 C {lab_pin.sym} 80 1640 1 0 {name=l27 sig_type=std_logic lab=SELA}
 N 80 1730 80 1760 {lab=VB0}
 C {lab_pin.sym} 80 1760 3 0 {name=l28 sig_type=std_logic lab=VB0}
-N 40 1700 0 1700 {lab=VB0}
-C {lab_pin.sym} 0 1700 0 0 {name=l29 sig_type=std_logic lab=VB0}
+N 40 1700 0 1700 {lab=VSS}
+C {lab_pin.sym} 0 1700 0 0 {name=l29 sig_type=std_logic lab=VSS}
 N 80 1700 170 1700 {lab=VB0}
 C {lab_pin.sym} 170 1700 0 1 {name=l30 sig_type=std_logic lab=VB0}
-N 0 2010 0 1980 {lab=SELA}
-C {lab_pin.sym} 0 1980 1 0 {name=l31 sig_type=std_logic lab=SELA}
-N 0 2070 0 2100 {lab=VSS}
-C {lab_pin.sym} 0 2100 3 0 {name=l32 sig_type=std_logic lab=VSS}
-N 200 2010 200 1980 {lab=G2}
-C {lab_pin.sym} 200 1980 1 0 {name=l33 sig_type=std_logic lab=G2}
-N 200 2070 200 2100 {lab=VSS}
-C {lab_pin.sym} 200 2100 3 0 {name=l34 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=V1}
@@ -128,18 +146,34 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 340 0 0 {name=M1A
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 340 0 0 {name=M1A1
 l=0.45u
-w=10u
-ng=2
+w=5u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 340 0 0 {name=M1B
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 340 0 0 {name=M1B1
 l=0.45u
-w=10u
-ng=2
+w=5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 340 0 0 {name=M1A2
+l=0.45u
+w=5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 340 0 0 {name=M1B2
+l=0.45u
+w=5u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -155,22 +189,22 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 200 680 0 0 {name=CENV
 model=cap_cmim
-w=30u
-l=30u
+w=10u
+l=10u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1020 0 0 {name=M2
 l=0.45u
-w=160u
-ng=16
+w=1000u
+ng=100
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RRET
-w=0.5u
-l=11u
+w=1u
+l=4.3u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -178,20 +212,10 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1700 0 0 {name=M3
-l=1u
-w=2u
-ng=1
+l=0.45u
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 0 2040 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 200 2040 0 0 {name=CW2
-model=cparasitic
-C=10f
 spiceprefix=X
 }

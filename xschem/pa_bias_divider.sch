@@ -15,8 +15,10 @@ tracks cell B. 0.3 mA keeps it stiff while
 M2 and the detector pull-up draw from it.} -60 150 0 0 0.3 0.3 {}
 T {V1, 20 uA into 200 um puts the
 detector gate just under threshold} -60 490 0 0 0.3 0.3 {}
-T {VB0, 20 uA into 100 um keeps
-cell A in class C at rest} -60 830 0 0 0.3 0.3 {}
+T {VB0, 0.1 mA into 500 um keeps cell A in class C
+at rest. The current is five times V1's because
+SelA's return pushes up to 0.2 mA into this tap
+during a burst, and its recovery sets the decay.} -60 830 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=VDD}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N 0 30 0 60 {lab=VPOL}
@@ -161,7 +163,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1020 0 0 {name=RB
 w=0.5u
-l=230u
+l=46u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -170,8 +172,8 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1020 0 0 {name=MB
 l=0.45u
-w=100u
-ng=10
+w=500u
+ng=50
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

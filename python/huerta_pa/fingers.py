@@ -8,6 +8,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 EXTRACTED = REPO / "build" / "extracted"
 MERGED = REPO / "build" / "merged"
+SCHEMATICS = REPO / "build" / "schematic"
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -24,17 +25,39 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def merge(text):
-    """Netlist text with every group of parallel fingers written as one device with ng fingers.
+def mos_key(words):
+    """Model, gate, bulk, diffusion pair and length of one MOS line, nets in upper case."""
+    drain, gate, source, bulk = (word.upper() for word in words[1:5])
+    model = words[5]
+    length = next((word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("l=")), None)
+    if length is None:
+        raise MergeError(f"{words[0]}: no l")
+    return (model, gate, bulk, frozenset((drain, source)), number(length))
+
+
+def schematic_copies(text):
+    """How many separate instances the schematic draws for each group of parallel devices."""
+    copies = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0].upper().startswith("X") and words[5] in MOS_MODELS:
+            key = mos_key(words)
+            copies[key] = copies.get(key, 0) + 1
+    return copies
+
+
+def merge(text, copies=None):
+    """Netlist text with every group of parallel fingers written as ng-finger devices.
 
     Magic writes each gate finger as its own instance, and the kit's card adds its fixed gate
     resistance once per instance, so an unmerged netlist understates the gate resistance of every
     multi-finger device. Fingers are parallel when they share gate, bulk, length and the same pair
-    of diffusion nets in either order.
+    of diffusion nets in either order. A group that the schematic draws as several separate
+    instances (`copies`, from schematic_copies) is split back into as many devices.
     """
+    copies = copies or {}
     lines = text.splitlines()
     devices = {}
-    order = []
     kept = []
     for line in lines:
         words = line.split()
@@ -53,11 +76,10 @@ def merge(text):
                 raise MergeError(f"{words[0]}: no {key}")
         if values.get("ng", "1") not in ("1", "1.0"):
             raise MergeError(f"{words[0]}: already has ng={values['ng']}")
-        key = (model, gate, bulk, frozenset((drain, source)), number(values["l"]))
+        key = mos_key(words)
         if key not in devices:
             devices[key] = {"name": words[0], "drain": drain, "source": source, "fingers": 0,
                             "l": values["l"], "extra": {}, **{name: 0.0 for name in SUMMED}}
-            order.append(key)
             kept.append(key)
         device = devices[key]
         turned = drain != device["drain"]
@@ -74,12 +96,19 @@ def merge(text):
         if isinstance(item, str):
             out.append(item)
             continue
-        model, gate, bulk, _, _ = item
         device = devices[item]
-        sizes = " ".join(f"{name}={device[name]:.6g}" for name in SUMMED)
+        parts = copies.get(item, 1)
+        if device["fingers"] % parts:
+            raise MergeError(f"{device['name']}: {device['fingers']} fingers do not split into "
+                             f"the schematic's {parts} copies")
+        words = next(line.split() for line in lines if line.split()[:1] == [device["name"]])
+        gate, bulk, model = words[2], words[4], words[5]
+        sizes = " ".join(f"{name}={device[name] / parts:.6g}" for name in SUMMED)
         extra = "".join(f" {name}={value}" for name, value in device["extra"].items())
-        out.append(f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "
-                   f"l={device['l']} ng={device['fingers']} {sizes}{extra}")
+        for part in range(parts):
+            name = device["name"] if part == 0 else f"{device['name']}_{part}"
+            out.append(f"{name} {device['drain']} {gate} {device['source']} {bulk} {model} "
+                       f"l={device['l']} ng={device['fingers'] // parts} {sizes}{extra}")
     return "\n".join(out) + "\n"
 
 
@@ -90,15 +119,27 @@ def main(argv=None):
         raise SystemExit("fingers: no drawn cell")
     MERGED.mkdir(parents=True, exist_ok=True)
     for cell in cells:
-        # Magic's extraction, as the cell's own sign-off configuration runs it
-        result = subprocess.run(["signoff", "extract", f"signoff/{cell}.toml", cell], cwd=REPO)
+        # Magic's extraction, as the cell's own sign-off configuration runs it. signoff extract
+        # hands back the configured extracted netlist instead, so it is given a copy of the
+        # configuration without that key.
+        configuration = (REPO / "signoff" / f"{cell}.toml").read_text()
+        magic_only = "".join(line for line in configuration.splitlines(keepends=True)
+                             if not line.lstrip().startswith("extracted"))
+        if magic_only == configuration:
+            raise SystemExit(f"fingers: signoff/{cell}.toml does not take its extracted netlist from {MERGED}")
+        copy = MERGED / f"{cell}.magic.toml"
+        copy.write_text(magic_only)
+        result = subprocess.run(["signoff", "extract", str(copy.relative_to(REPO)), cell], cwd=REPO)
         if result.returncode != 0:
             raise SystemExit(f"fingers: signoff extract failed on {cell}")
         source = EXTRACTED / f"{cell}.spice"
         if not source.is_file():
             raise SystemExit(f"fingers: {source} not found; run signoff extract first")
+        schematic = SCHEMATICS / f"{cell}.spice"
+        if not schematic.is_file():
+            raise SystemExit(f"fingers: {schematic} not found; run make netlist first")
         try:
-            text = merge(source.read_text())
+            text = merge(source.read_text(), schematic_copies(schematic.read_text()))
         except MergeError as error:
             raise SystemExit(f"fingers: {source}: {error}")
         target = MERGED / f"{cell}.spice"

@@ -1,6 +1,7 @@
 """Plots for the documentation, drawn from the folders of a signoff run."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -14,6 +15,8 @@ from . import stability  # noqa: E402
 from .benches import read_sparam  # noqa: E402
 
 RUN = Path("build/signoff/huerta_pa/spec")
+LAYOUTS = Path("build/layout")
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def read_levels(path):
@@ -63,6 +66,28 @@ def stability_plot(run, out):
     plt.close(fig)
 
 
+def layout_plot(gds, out, width=900):
+    """A picture of a built GDS in the kit's layer colours."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds}: run make layout first")
+    box = db.Layout()
+    box.read(str(gds))
+    extent = box.top_cell().dbbox()
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = Path(os.environ.get("PDK_ROOT", "")) / LAYER_PROPERTIES
+    if not properties.is_file():
+        raise FileNotFoundError(f"{properties}: check PDK_ROOT")
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out), width, max(120, round(width * extent.height() / extent.width())))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m huerta_pa.plots")
     parser.add_argument("--run", type=Path, default=RUN, help="spec folder of a signoff run")
@@ -71,6 +96,8 @@ def main(argv=None):
     options.out.mkdir(parents=True, exist_ok=True)
     compression_plot(options.run, options.out / "compression_tt.png")
     stability_plot(options.run, options.out / "stability_tt.png")
+    for gds in sorted(LAYOUTS.glob("*.gds")):
+        layout_plot(gds, options.out / f"{gds.stem}_layout.png")
     return 0
 
 

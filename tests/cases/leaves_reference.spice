@@ -6,19 +6,19 @@ XCD1 INP DP cap_cmim w=6u l=6u m=1
 XCD2 INN DN cap_cmim w=6u l=6u m=1
 XRD1 V1 DP VSS rppd w=0.5u l=20u m=1 b=0
 XRD2 V1 DN VSS rppd w=0.5u l=20u m=1 b=0
-XM1A G2 DP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
-XM1B G2 DN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XM1A1 G2 DP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XM1B1 G2 DN VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XM1A2 G2 DP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+XM1B2 G2 DN VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 XRPU V2 G2 VSS rppd w=0.5u l=10u m=1 b=0
-XCENV G2 VSS cap_cmim w=30u l=30u m=1
-XM2 SELA G2 V2 V2 sg13_hv_pmos w=160u l=0.45u ng=16 m=1
-XRRET SELA VB0 VSS rppd w=0.5u l=11u m=1 b=0
-XM3 VB0 VB0 SELA VB0 sg13_hv_pmos w=2u l=1u ng=1 m=1
-XCW1 SELA VSS cparasitic C=20f
-XCW2 G2 VSS cparasitic C=10f
+XCENV G2 VSS cap_cmim w=10u l=10u m=1
+XM2 SELA G2 V2 V2 sg13_hv_pmos w=1000u l=0.45u ng=100 m=1
+XRRET SELA VB0 VSS rppd w=1u l=4.3u m=1 b=0
+XM3 VB0 VSS SELA VB0 sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 .ends
 
-.subckt pa_bias_divider VDD VSS VPOL V1 V2 VB0
-XRP VDD VPOL VSS rppd w=1u l=70u m=1 b=0
+.subckt pa_bias_divider VDD VSS VPOL V1 V2 VB0 VG2
+XRP VDD VPOL VSS rppd w=1u l=60u m=1 b=0
 XMP VPOL VPOL VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 m=1
 XCP VPOL VSS cap_cmim w=60u l=60u m=1
 XR2 VDD V2 VSS rppd w=1u l=27u m=1 b=0
@@ -30,6 +30,12 @@ XC1 V1 VSS cap_cmim w=20u l=20u m=1
 XRB VDD VB0 VSS rppd w=0.5u l=230u m=1 b=0
 XMB VB0 VB0 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=1
 XCB VB0 VSS cap_cmim w=30u l=30u m=1
+XRG VDD VG2 VSS rppd w=1u l=80u m=1 b=0
+XMG1 VG2 VG2 G2A VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XMG2 G2A G2A G2B VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XMG3 G2B G2B G2C VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XMG4 G2C G2C VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XCG VG2 VSS cap_cmim w=30u l=30u m=1
 .ends
 
 .subckt pa_cell_a INP INN OUTP OUTN SELA VG2 VSS
@@ -41,9 +47,6 @@ XR1 VG2 G2P VSS rppd w=1u l=10u m=1 b=0
 XR2 VG2 G2N VSS rppd w=1u l=10u m=1 b=0
 XC1 G2P VSS cap_cmim w=23.5u l=23.5u m=1
 XC2 G2N VSS cap_cmim w=23.5u l=23.5u m=1
-XCW1 GP VSS cparasitic C=20f
-XCW2 GN VSS cparasitic C=20f
-XCW3 SELA VSS cparasitic C=20f
 XMCP1 OUTP G2P XP1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 XMIP1 XP1 GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 XMCP2 OUTP G2P XP2 VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
@@ -63,14 +66,16 @@ XMIN4 XN4 GN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 .ends
 
 .subckt pa_cell_b INP INN OUTP OUTN VG2 VSS
+XC1 G2P VSS cap_cmim w=23.87u l=23.87u m=1
+XC2 G2P VSS cap_cmim w=23.87u l=23.87u m=1
+XC3 G2P VSS cap_cmim w=23.87u l=23.87u m=1
+XC4 G2P VSS cap_cmim w=23.87u l=23.87u m=1
+XC5 G2N VSS cap_cmim w=23.87u l=23.87u m=1
+XC6 G2N VSS cap_cmim w=23.87u l=23.87u m=1
+XC7 G2N VSS cap_cmim w=23.87u l=23.87u m=1
+XC8 G2N VSS cap_cmim w=23.87u l=23.87u m=1
 XR1 VG2 G2P VSS rppd w=1u l=10u m=1 b=0
 XR2 VG2 G2N VSS rppd w=1u l=10u m=1 b=0
-XC1 G2P VSS cap_cmim w=48u l=48u m=1
-XC2 G2N VSS cap_cmim w=48u l=48u m=1
-XCW1 OUTP VSS cparasitic C=40f
-XCW2 OUTN VSS cparasitic C=40f
-XCW3 INP VSS cparasitic C=30f
-XCW4 INN VSS cparasitic C=30f
 XMCP1 OUTP G2P XP1 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
 XMIP1 XP1 INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
 XMCP2 OUTP G2P XP2 VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
@@ -110,4 +115,5 @@ XR1 OUTP FP VSS rppd w=2u l=40u m=1 b=0
 XC1 FP INP cap_cmim w=60u l=60u m=1
 XR2 OUTN FN VSS rppd w=2u l=40u m=1 b=0
 XC2 FN INN cap_cmim w=60u l=60u m=1
+XRD OUTP OUTN VSS rppd w=2u l=15u m=1 b=0
 .ends

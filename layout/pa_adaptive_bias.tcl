@@ -1,0 +1,215 @@
+load pa_adaptive_bias -silent
+snap internal
+
+# Currents are tens of uA except M2's, at most 0.3 mA, so minimum widths carry them on every
+# layer. The wide straps are for resistance and matching, not current density.
+
+# DIMENSIONS
+set cell_width 92.0
+set cell_height 59.0
+set xc [expr {$cell_width / 2.0}]
+
+set y_detector 16.0       ;# M1 row
+set y_middle 33.0         ;# CENV, RPU, RRET and M3
+set y_m2 49.5
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Places a generator device with its outline centred on (x, y).
+proc device {type name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+}
+
+# Stacked vias from Metal1 up to the named via over one rectangle
+proc stack {top x1 y1 x2 y2} {
+    set vias {via1 via2 via3 via4}
+    foreach via [lrange $vias 0 [lsearch $vias $top]] {
+        rect $via $x1 $y1 $x2 $y2
+    }
+}
+
+# DETECTOR
+# A B B A row of 5 um halves, each device's source and drain the same way round. Sources on
+# a Metal3 strap below, drains (G2) on one above, gates up to the DP and DN tracks.
+set order {A B B A}
+set pitch 1.67            ;# ThickGateOx of neighbours abuts
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$xc + ($k - 1.5) * $pitch}]
+    set side [lindex $order $k]
+    device sg13_hv_nmos m1[string tolower $side]$k $x $y_detector w 5 l 0.45 nf 1 topc 1 botc 0 guard 0 \
+        viasrc +90 viadrn +90
+    rect via2 [expr {$x + 0.315}] [expr {$y_detector - 2.2}] [expr {$x + 0.515}] [expr {$y_detector - 0.7}]
+    rect via2 [expr {$x - 0.515}] [expr {$y_detector + 0.3}] [expr {$x - 0.315}] [expr {$y_detector + 1.7}]
+    set track [expr {$side eq "A" ? 22.4 : 23.8}]
+    rect m2 [expr {$x - 0.15}] [expr {$y_detector + 2.48}] [expr {$x + 0.15}] [expr {$track + 0.8}]
+    rect via2 [expr {$x - 0.15}] [expr {$track + 0.1}] [expr {$x + 0.15}] [expr {$track + 0.7}]
+}
+rect m3 40.0 [expr {$y_detector - 2.3}] 49.3 [expr {$y_detector - 0.6}]
+rect m3 42.8 [expr {$y_detector + 0.2}] 51.5 [expr {$y_detector + 1.8}]
+
+# VSS from the source strap down to the ring
+rect via2 40.05 [expr {$y_detector - 2.2}] 40.95 [expr {$y_detector - 0.7}]
+rect m2 40.0 1.2 41.0 [expr {$y_detector - 0.6}]
+rect m1 40.0 0.2 41.0 2.0
+rect via1 40.05 1.25 40.95 1.9
+
+# Coupling capacitors and bias resistors, mirrored about the centre
+set res_y 12.54
+set cap_y 6.6
+foreach {side cap_x res_x track_low track_high tab_x1 tab_x2} {
+    P 6.6 14.0 22.4 23.2 10.2 12.0
+    N 85.4 78.0 23.8 24.6 80.0 81.8
+} {
+    device cap_cmim cd[string tolower $side] $cap_x $cap_y w 6 l 6
+    device rppd rd[string tolower $side] $res_x $res_y w 0.5 l 20 bar 0 guard 0
+
+    # Bottom plate to the gate track on Metal4
+    set riser_x1 [expr {$side eq "P" ? 10.4 : 80.1}]
+    rect m5 $tab_x1 4.0 $tab_x2 9.0
+    rect via4 [expr {$riser_x1 + 0.1}] 4.2 [expr {$riser_x1 + 1.4}] 8.8
+    rect m4 $riser_x1 4.1 [expr {$riser_x1 + 1.5}] $track_high
+    rect via3 [expr {$riser_x1 + 0.1}] [expr {$track_low + 0.1}] [expr {$riser_x1 + 1.4}] [expr {$track_high - 0.1}]
+
+    # Resistor: upper end to the gate track, lower end to V1
+    rect m2 [expr {$res_x - 0.18}] [expr {$res_y + 10.055}] [expr {$res_x + 0.18}] $track_high
+    rect via2 [expr {$res_x - 0.18}] [expr {$track_low + 0.1}] [expr {$res_x + 0.18}] [expr {$track_high - 0.1}]
+    rect m2 [expr {$res_x - 0.25}] [expr {$res_y - 10.54}] [expr {$res_x + 0.25}] [expr {$res_y - 9.94}]
+    rect via2 [expr {$res_x - 0.18}] [expr {$res_y - 10.425}] [expr {$res_x + 0.18}] [expr {$res_y - 10.055}]
+}
+rect m3 10.4 22.4 48.8 23.2   ;# DP
+rect m3 44.9 23.8 81.6 24.6   ;# DN
+rect m3 13.6 2.0 78.4 2.6     ;# V1
+rect m3 [expr {$xc - 0.5}] 0 [expr {$xc + 0.5}] 2.6
+
+# Top plates to the inputs at the lower edge
+rect m6 5.0 0 8.2 5.0
+rect m6 83.8 0 87.0 5.0
+
+# G2
+# One Metal4 riser from the detector's drains to RPU, CENV and M2's gate bar
+rect via3 50.2 [expr {$y_detector + 0.3}] 51.4 [expr {$y_detector + 1.7}]
+rect m4 50.1 [expr {$y_detector + 0.1}] 51.5 43.6
+
+device rppd rpu 53.0 $y_middle w 0.5 l 10 bar 0 guard 0
+rect m3 50.1 27.3 53.4 28.2
+rect m2 52.75 27.46 53.25 28.06
+rect via2 52.82 27.6 53.18 27.92
+rect via3 50.2 27.4 51.4 28.1
+
+# CENV bottom plate to the ring on the left, top plate to the riser
+device cap_cmim cenv 40.0 $y_middle w 10 l 10
+rect m6 44.8 30.4 52.2 33.6
+rect m5 50.0 30.9 51.6 33.1
+rect via5 50.3 31.3 51.3 32.7
+rect via4 50.2 31.1 51.4 32.9
+rect m5 1.2 29.0 34.4 31.0
+stack via4 1.2 29.1 2.0 30.9
+rect m1 0.2 29.0 2.0 31.0
+
+# SELA RETURN AND DISCHARGE
+device rppd rret 57.0 $y_middle w 1 l 4.3 bar 0 guard 0
+
+# M3 in its own n-well: source (SELA) on the middle stripe, drains and the well's ring (VB0)
+# joined on Metal3, gate bar to VSS.
+set x 62.0
+device sg13_hv_pmos m3 $x $y_middle w 10 l 0.45 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
+foreach left [list [expr {$x - 0.93}] [expr {$x + 0.73}]] {
+    rect via2 $left [expr {$y_middle - 3.8}] [expr {$left + 0.2}] [expr {$y_middle - 1.6}]
+}
+rect via2 [expr {$x - 0.1}] [expr {$y_middle - 0.6}] [expr {$x + 0.1}] [expr {$y_middle + 3.8}]
+
+# VB0: drains, ring, RRET's lower end and the riser
+rect m1 [expr {$x + 1.26}] [expr {$y_middle - 3.9}] [expr {$x + 1.9}] [expr {$y_middle - 1.5}]
+rect via1 [expr {$x + 1.4}] [expr {$y_middle - 3.8}] [expr {$x + 1.9}] [expr {$y_middle - 1.6}]
+rect via2 [expr {$x + 1.4}] [expr {$y_middle - 3.8}] [expr {$x + 1.9}] [expr {$y_middle - 1.6}]
+rect m3 56.5 [expr {$y_middle - 3.9}] 70.5 [expr {$y_middle - 1.5}]
+rect via2 56.6 30.45 57.4 30.75
+rect via3 69.1 [expr {$y_middle - 3.8}] 70.4 [expr {$y_middle - 1.6}]
+rect m4 69.0 [expr {$y_middle - 3.9}] 70.5 $cell_height
+
+# SELA: source, RRET's upper end and the riser
+rect m3 [expr {$x - 1.1}] [expr {$y_middle - 0.7}] 67.5 [expr {$y_middle + 3.9}]
+rect m3 56.5 34.9 61.0 35.8
+rect via2 56.6 35.25 57.4 35.55
+rect via3 66.1 [expr {$y_middle - 0.6}] 67.4 [expr {$y_middle + 3.8}]
+rect m4 66.0 [expr {$y_middle - 0.7}] 67.5 $cell_height
+
+# Gate bar to VSS on a Metal3 bus to the ring on the right
+rect m2 [expr {$x - 0.5}] [expr {$y_middle + 5.12}] [expr {$x + 0.5}] 40.8
+rect via2 [expr {$x - 0.5}] 40.0 [expr {$x + 0.5}] 40.8
+rect m3 [expr {$x - 0.5}] 40.0 91.8 40.8
+stack via2 90.0 40.05 90.8 40.75
+rect m1 89.8 40.0 91.8 40.8
+
+# M2
+# 100 fingers of 10 um in one n-well. Even stripes are drains (SELA), odd ones sources (V2),
+# each set on its own Metal3 strap. The lower gate bar takes G2.
+device sg13_hv_pmos m2 $xc $y_m2 w 10 l 0.45 nf 100 guard 1 conn_gates 1 viasrc 80 viadrn 80
+for {set j -50} {$j <= 50} {incr j} {
+    set left [expr {$xc + 0.83 * $j - 0.1}]
+    if {$j % 2 == 0} {
+        rect via2 $left [expr {$y_m2 - 3.8}] [expr {$left + 0.2}] [expr {$y_m2 - 0.6}]
+    } else {
+        rect via2 $left [expr {$y_m2 + 0.6}] [expr {$left + 0.2}] [expr {$y_m2 + 3.8}]
+    }
+}
+rect m3 4.4 [expr {$y_m2 - 3.9}] 87.6 [expr {$y_m2 - 0.5}]
+rect m3 4.4 [expr {$y_m2 + 0.5}] 87.6 [expr {$y_m2 + 3.9}]
+rect via3 66.1 [expr {$y_m2 - 3.8}] 67.4 [expr {$y_m2 - 0.6}]
+
+# Gate bar to the G2 riser
+rect m2 50.1 42.6 51.5 [expr {$y_m2 - 5.12}]
+rect via2 50.2 42.7 51.4 43.5
+rect m3 50.1 42.6 51.5 43.6
+rect via3 50.2 42.7 51.4 43.5
+
+# V2: RPU's upper end, the sources and the well's ring, and the port
+rect m3 52.6 37.9 55.0 38.6
+rect m2 52.75 37.94 53.25 38.54
+rect via2 52.82 38.08 53.18 38.4
+rect via3 53.6 37.95 54.9 38.55
+rect m4 53.5 37.8 55.0 $cell_height
+rect via3 53.6 [expr {$y_m2 + 0.6}] 54.9 [expr {$y_m2 + 3.8}]
+# The ring is widened outwards only, since its inner edge already sits at the Metal1 spacing
+# of a wide line from the first stripe.
+foreach {left right} {3.4 4.07 87.93 88.6} {
+    rect m1 $left [expr {$y_m2 + 0.6}] $right [expr {$y_m2 + 3.8}]
+    rect via1 [expr {$left + 0.05}] [expr {$y_m2 + 0.7}] [expr {$right - 0.12}] [expr {$y_m2 + 3.7}]
+    rect via2 [expr {$left + 0.05}] [expr {$y_m2 + 0.7}] [expr {$right - 0.12}] [expr {$y_m2 + 3.7}]
+    rect m3 [expr {min($left, 4.4)}] [expr {$y_m2 + 0.5}] [expr {max($right, 87.6)}] [expr {$y_m2 + 3.9}]
+}
+
+# SUBSTRATE TAPS
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+set ring 1.0
+tap 0 0 $cell_width $ring
+tap 0 [expr {$cell_height - $ring}] $cell_width $cell_height
+tap 0 0 $ring $cell_height
+tap [expr {$cell_width - $ring}] 0 $cell_width $cell_height
+
+# PORTS
+proc port_label {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+port_label INP metal6 5.0 0 8.2 1.0
+port_label INN metal6 83.8 0 87.0 1.0
+port_label V1 metal3 [expr {$xc - 0.5}] 0 [expr {$xc + 0.5}] 1.0
+port_label V2 metal4 53.5 [expr {$cell_height - 1.0}] 55.0 $cell_height
+port_label VB0 metal4 69.0 [expr {$cell_height - 1.0}] 70.5 $cell_height
+port_label SELA metal4 66.0 [expr {$cell_height - 1.0}] 67.5 $cell_height
+port_label VSS metal1 20.0 0.2 30.0 0.8
+
+select top cell
+gds write $env(GDS_OUT)
+quit -noprompt
