@@ -101,9 +101,38 @@ The stress rows are met on the schematic at every corner. The margin on |Vgd| at
 Discharge device
 ----------------
 
-M3 conducts only when SelA is more than one PMOS threshold, or one junction drop, above VB0.
-SelA rises by about 0.27 V, so M3 never conducts in these runs and the decay is set by the
-SelA return resistor.
+The first M3 was a PMOS diode from SelA to VB0 with its bulk on VB0. SelA's whole span is V2
+less VB0, about 0.27 V, so neither its channel nor its body junction ever conducted, and the
+decay was set by the 5.9 kohm return alone (76 ns at tt on the release bench).
+
+M3 is now a 20 um sg13_hv_pmos in its own n-well with its source on SelA, its gate on VSS and
+its drain and well on VB0, the well tied to the drain in metal. Its channel opens only near the
+top of the span, where SelA passes one PMOS threshold. There it clips the kick that SelA takes
+when the drive stops (cell A's gates step by about 60 mV) and trims the top of SelA at the
+fast corners, and it takes little from M2 at ss_cold (17.5 uA peak). The decay is set mostly
+by the return, now 1.2 kohm, and M2 was widened from 160 um to 1000 um so that SelA still
+covers 0.8 of its span at ss_cold against it.
+
+The release bench (burst at +10 dBm from a 200 ohm differential source, the divider and cell
+A's gate network as loads, schematic adaptive cell) gave, with M3 and without it:
+
+============  ===========  ==========  ===========  =================  ================
+Corner        Attack (ns)  Decay (ns)  M3 peak (uA)  Attack without M3  Decay without M3
+============  ===========  ==========  ===========  =================  ================
+tt            12.9         38.6        25.3          13.5               39.7
+ss_cold       15.5         42.8        17.5          16.1               43.9
+ss_hot        15.2         48.6        25.5          16.0               50.1
+ff_cold       9.9          29.0        29.7          10.3               29.8
+ff_hot        11.0         35.0        34.5          11.6               36.1
+============  ===========  ==========  ===========  =================  ================
+
+M3 shortens the decay by 0.8 to 1.6 ns and the overshoot by 1.3 to 1.8 points. Without it
+ss_hot misses the 50 ns row.
+
+The ss_hot margin was thin because the return current lifted VB0 by about 75 mV during a
+burst, and the VB0 tap (20 uA into 100 um) recovered with a time constant of about 25 ns. The
+tap now carries 0.1 mA into 500 um, at the same voltage, and the decay at ss_hot fell to
+26.6 ns (22.6 ns at tt) for 0.3 mW more quiescent power.
 
 Gate-drain stress at fast process and 85 C
 ------------------------------------------
@@ -201,3 +230,32 @@ cell A widened to 6 pairs a side and cell B cut to 6. The back-off gain fell to 
 since cell B's class-AB current fell no faster than cell A's forced current rose, and the gain
 at ss_hot fell to 6.57 dB, under the 7 dB row. The sizes were kept. The stretch row stays
 missed, with its best figure printed by CI.
+
+Schematic against extracted
+---------------------------
+
+The figures compared here are those of the README: the whole-PA ``signoff run`` with the three
+drawn cells from their merged extraction, against ``signoff sim ... --schematic``. Differences
+above 0.3 dB, 1 point of PAE, 0.05 V of stress or 0.02 of K:
+
+- Gain is 0.25 dB higher at tt and 0.37 to 0.43 dB higher at ff_cold and ff_hot, and 0.05 to
+  0.08 dB lower at the slow corners. Magic writes ``pre_layout=0`` on every extracted device,
+  which removes the gate overlap and fringe capacitance that the kit's card adds to a
+  schematic device, because the extraction is meant to supply it. A run at ff_hot with the
+  merged netlists set back to ``pre_layout=1`` gave 9.17 dB against 10.33 dB extracted and
+  9.90 dB on the schematic. So the card's allowance is worth about 1.2 dB there and the drawn
+  wiring takes 0.7 dB of it back. Removing the extracted junction areas changed nothing
+  (10.33 dB).
+- PAE at OCP1dB is 1.2 points lower at tt and 2.2 to 2.6 points lower at ss_cold and ss_hot,
+  and 0.6 points higher at ff_hot. The ``pre_layout=1`` run at ss_cold gave 26.7 %, lower
+  still, so the overlap allowance is not the cause. The extracted drains carry about 0.28 pF a
+  side of wiring (cell B's OUTP 224 fF, cell A's 53 fF) beside the 1.8 pF drain capacitors,
+  which detunes the drain tank. That cause is inferred and was not isolated by a run, because
+  signoff refuses an extracted netlist with less than half of Magic's capacitance.
+- Peak \|Vds\| is 0.08 to 0.12 V lower and \|Vgd\| 0.08 to 0.10 V higher at tt, ss_cold and
+  ss_hot. The worst of each moves less (3.35 to 3.24 V and 3.44 to 3.42 V). The split between
+  cascode and input device shifts with the cascode-gate following, which falls from up to
+  0.168 to up to 0.160 with the drawn gate wiring. Not isolated by a run.
+- The least K at ss_cold is 0.030 lower (1.056 against 1.086). With ``pre_layout=1`` the
+  extracted K there is 1.084, so the difference is the card's overlap allowance. Every corner
+  stays above the 1.05 aimed at.

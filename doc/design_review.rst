@@ -81,8 +81,9 @@ includes, judged by ``signoff run`` in CI.
      - One staircase of 29 levels a supply, 2 to 3 dB steps far from compression and 0.5 dB
        near it, 8 ps output grid.
      - The compression bench prints its CPU time (``cpu_s``): 150 s at tt and 3.0 V on the
-       schematic, whose power cells are now 48 separate devices. Extracted runs take the
-       merged netlists (see RV5). The run on 2 cores is not made.
+       schematic, whose power cells are now 48 separate devices, and 158 to 201 s a supply in
+       the extracted run with every corner at once. Extracted runs take the merged netlists
+       (see RV5). The run on 2 cores is not made.
    * - R1
      - The K bench with the source, baluns, match and antenna load inside counts their loss
        as part of the two-port, so an unstable core passes.
@@ -125,8 +126,13 @@ includes, judged by ``signoff run`` in CI.
    * - RV2
      - M3 never conducts inside SelA's 0.27 V span, and the decay (about 70 ns) misses 50 ns.
      - serious
-     - RV2_FIX
-     - RV2_COVER
+     - M3 is a PMOS from SelA to VB0 with its gate on VSS, its well tied to its drain in
+       metal, so its channel opens near the top of the span. The return is 1.2 kohm, M2
+       1000 um, and the VB0 tap carries 0.1 mA so that it recovers quickly (design notes).
+     - Project rows release_attack (at most 20 ns) and release_decay (at most 50 ns) at every
+       corner, on the release bench, which prints M3's peak current. The run without M3
+       (schematic, outside CI) lengthened the decay by 0.8 to 1.6 ns and missed 50 ns at
+       ss_hot.
    * - RV3
      - Least differential K 1.009 at ff_cold, 100 MHz, SelA forced. Extraction can take it
        under 1.

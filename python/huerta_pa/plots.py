@@ -41,7 +41,7 @@ def compression_plot(run, out):
     for axis in (power, gain):
         axis.grid(True, alpha=0.3)
         axis.legend()
-    power.set_title("huerta-pa at tt, 27 C, schematic")
+    power.set_title("huerta-pa at tt, 27 C, drawn cells extracted")
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     plt.close(fig)
@@ -58,7 +58,7 @@ def stability_plot(run, out):
     axis.set_ylim(0.9, 3.0)
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Differential K")
-    axis.set_title("Core stability at tt, schematic")
+    axis.set_title("Core stability at tt, drawn cells extracted")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     fig.tight_layout()

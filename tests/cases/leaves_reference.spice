@@ -27,8 +27,8 @@ XC2 V2 VSS cap_cmim w=50u l=50u m=1
 XR1 VDD V1 VSS rppd w=0.5u l=230u m=1 b=0
 XM1 V1 V1 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1
 XC1 V1 VSS cap_cmim w=20u l=20u m=1
-XRB VDD VB0 VSS rppd w=0.5u l=230u m=1 b=0
-XMB VB0 VB0 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+XRB VDD VB0 VSS rppd w=0.5u l=46u m=1 b=0
+XMB VB0 VB0 VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50 m=1
 XCB VB0 VSS cap_cmim w=30u l=30u m=1
 XRG VDD VG2 VSS rppd w=1u l=80u m=1 b=0
 XMG1 VG2 VG2 G2A VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1

@@ -18,52 +18,100 @@ Power Amplifier with Adaptive Bias for Short-Range Low-Power Applications" (Sect
                CT = VPOL       |  (gates at VPOL)           |                1.8 pF a side)     cap_cmim)      CT = VSS           | switch
                                +--cap_cmim--> cell A -------+                                                                cap_cmim
                                |  (gates at SelA)           |
-                               +----- feedback (rppd + cap_cmim, each drain to its own gate) ----+
+                               +----- feedback (rppd + cap_cmim, each drain to its own gate; 2 kohm across the drains)
                                |
                                +--cap_cmim--> adaptive bias --> SelA
                                                ^ V1 V2 VB0
-                          bias divider --------+ VPOL V1 V2 VB0 from VDD
+                          bias divider --------+ VPOL V1 V2 VB0, and VG2 to both cells' cascode gates
 ```
 
-Both cascode gates are fed from VDD (VG2) through 2.6 kohm and have their own cap_cmim to
-VSS, sized so that the gate follows 13 to 18 % of the drain swing. The coils, baluns and match
-inductors are lumped models with a Q of 10 at 2.45 GHz, because the kit has no inductor model
-for ngspice.
+Both cells' cascode gates are fed from the divider's VG2 tap through 2.6 kohm and have their own
+cap_cmim to VSS, sized so that the gate follows 12 to 17 % of the drain swing. VG2 is four
+weak-inversion diodes under 21 kohm. It sits at VDD where the threshold is high and falls by up
+to 0.35 V at fast process and 85 C, which keeps the input devices' gate-drain voltage under
+3.45 V there. A 2 kohm rppd across the drains holds the core's differential K at 1.05 or more
+from 100 MHz up. The coils, baluns and match inductors are lumped models with a Q of 10 at
+2.45 GHz, because the kit has no inductor model for ngspice.
+
+Cell B, cell A and the adaptive bias cell are drawn in Magic and clean in DRC and LVS. The
+divider and the feedback network are not drawn yet and are simulated as schematics.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/huerta_pa.toml` on the **schematic**
-netlists (no layout is extracted yet), over the corners tt (3.0 V, 27 C), ss_cold (3.0 V, -40 C),
-ss_hot (3.0 V, 85 C) and ff_cold (3.3 V, -40 C), with the supply set as the row states. The
-worst value and its corner are given.
+Two runs give the figures below, over the corners tt (3.0 V, 27 C), ss_cold (3.0 V, -40 C),
+ss_hot (3.0 V, 85 C), ff_cold (3.3 V, -40 C) and ff_hot (3.0 V, 85 C), with the supply set as
+the row states. The worst value and its corner are given.
 
-| Row | Limit | Worst | At | Status |
+- **Extracted**: `signoff run signoff/huerta_pa.toml`. Cell B, cell A and the adaptive bias cell
+  come from Magic's extraction with their fingers merged (see below), the divider and the
+  feedback network from their schematics. signoff labels these rows "on the schematic",
+  because two leaves are not drawn.
+- **Schematic**: `signoff sim signoff/huerta_pa.toml BENCH --schematic` for each bench, every
+  leaf from its schematic.
+
+| Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| Gain at -10 dBm, typical (`function_typical`) | at least 7 dB | 10.9 dB | tt | met |
-| Gain at -10 dBm (`function`) | at least 7 dB | 9.0 dB | ss_hot | met |
-| OCP1dB into 50 ohm, 3.0 V | at least 15 dBm | 18.2 dBm | ss_hot | met |
-| Small-signal gain, 3.0 and 3.3 V | at least 7 dB | 9.0 dB | ss_hot, 3.0 V | met |
-| Gain flatness, -10 dBm to OCP1dB | at most 1.5 dB | 1.05 dB | ff_cold, 3.0 V | met |
-| PAE at OCP1dB | at least 12 % | 27.3 % | ss_hot, 3.0 V | met |
-| Peak \|Vds\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.39 V | ss_cold | met |
-| Peak \|Vgd\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.51 V | ff_cold | met |
-| Differential K, 0.1 to 10 GHz | above 1 | 1.009 | ff_cold, 100 MHz | met |
-| Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.94 | ss_hot | met |
-| Turn-on sigma, 30 seeds, 3.0 V | at most 1 dB | 0.10 dB | ss_cold | met |
-| Quiescent power, 3.3 V, 27 C | at most 60 mW | 49.3 mW | tt | met |
-| Model OCP1dB against transistors | at most 1 dB | not built | | pending |
-| PAE gain at 6 dB back-off (stretch) | at least 1.5 points | 0.13 points | tt | missed |
-| Model EVM at 6 dB back-off (stretch) | -25 dB | not built | | pending |
+| Gain at -10 dBm, typical (`function_typical`) | at least 7 dB | 11.12 dB, tt | 11.37 dB, tt | met |
+| Gain at -10 dBm (`function`) | at least 7 dB | 9.27 dB, ss_hot | 9.20 dB, ss_hot | met |
+| OCP1dB into 50 ohm, 3.0 V | at least 15 dBm | 17.84 dBm, ss_hot | 17.79 dBm, ss_hot | met |
+| Small-signal gain, 3.0 and 3.3 V | at least 7 dB | 9.27 dB, ss_hot 3.0 V | 9.20 dB, ss_hot 3.0 V | met |
+| Gain flatness, -10 dBm to OCP1dB | at most 1.5 dB | 1.10 dB, ff_hot 3.0 V | 1.16 dB, ff_hot 3.0 V | met |
+| PAE at OCP1dB | at least 12 % | 26.8 %, ss_hot 3.0 V | 24.5 %, ss_hot 3.0 V | met |
+| Peak \|Vds\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.35 V, ss_cold | 3.24 V, ff_cold | met |
+| Peak \|Vgd\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.44 V, ff_hot | 3.42 V, ff_hot | met |
+| Differential K, 0.1 to 10 GHz | above 1 | 1.067, ff_cold | 1.056, ss_cold | met |
+| Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.856, ss_hot | 0.858, ss_hot | met |
+| Turn-on sigma, 30 seeds, 3.0 V | at most 1 dB | 0.078 dB, ss_cold | 0.109 dB, ss_cold | met |
+| Quiescent power, 3.3 V, 27 C | at most 60 mW | 51.0 mW, tt | 51.0 mW, tt | met |
+| Model OCP1dB against transistors | at most 1 dB | not built | not built | pending |
+| PAE gain at 6 dB back-off (stretch) | at least 1.5 points | 0.02 points, tt | 0.11 points, tt | missed |
+| Model EVM at 6 dB back-off (stretch) | -25 dB | not built | not built | pending |
 
-The project's own rows hold the adaptive bias to its job at every corner: SelA stays within
-0.7 % of its VB0-to-V2 range at -10 dBm and has covered at least 88 % of it at the input 1 dB
-point. The S-parameter bench's ports move cell B's current by less than 1e-11 %.
+The project's own rows, from the same two runs:
+
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| `adaptive_rest`, SelA's departure from VB0 at -10 dBm, share of its span | at most 0.1 | 0.0033, ss_cold | 0.0027, ss_cold |
+| `adaptive_range`, SelA's travel at the input 1 dB point, share of its span | at least 0.8 | 0.827, ss_cold | 0.826, ss_cold |
+| `release_attack`, burst start to 90 % of SelA's rise | at most 20 ns | 14.5 ns, ss_cold | 13.1 ns, ss_cold |
+| `release_decay`, burst end to 10 % of the rise left | at most 50 ns | 27.9 ns, ss_hot | 26.6 ns, ss_hot |
+| `sparam_bias_shift`, core current with the ports against without | at most 5 % | 1.1e-8 %, ss_hot | 9.0e-9 %, ss_cold |
+| `quiescent_settled`, supply current change over the last two windows | at most 1 % | 0.31 %, ss_cold | 0.33 %, ss_cold |
+
+Every difference between the two columns larger than 0.3 dB, 1 point of PAE, 0.05 V of stress
+or 0.02 of K is explained in doc/design_notes.rst ("Schematic against extracted").
 
 ![Output power and gain against input power at tt](doc/compression_tt.png)
 
 ![Differential K of the core at tt](doc/stability_tt.png)
 
-Both plots are drawn by `make plots` from the folders of the same run (schematic).
+Both plots are drawn by `make plots` from the folders of the extracted run.
+
+## Drawn cells
+
+Each drawn cell is one Magic script in `layout/`, built by `make layout` into
+`build/layout/CELL.gds`, and has its own sign-off configuration of kind analog with one locked
+row on the whole PA with that cell extracted. Magic writes every gate finger as its own device,
+and the kit's MOS card adds its fixed gate resistance once per instance, so `make extracted`
+merges each copy's fingers back into one device (python/huerta_pa/fingers.py), keeping apart
+the copies that the schematic draws apart. Every simulation of a drawn cell uses that netlist,
+and signoff holds it to the schematic and to Magic's capacitance.
+
+| Cell | Size | MOS in schematic | Magic's devices | Merged | Configuration, row and worst value |
+|---|---|---|---|---|---|
+| `pa_cell_b` | 249.4 x 70.5 um | 32 | 256 fingers and 32 dummy fingers | 32 and one dummy | `signoff/pa_cell_b.toml`, function gain, 9.19 dB at ss_hot |
+| `pa_cell_a` | 108.1 x 72.6 um | 16 | 64 fingers and 16 dummy fingers | 16 and one dummy | `signoff/pa_cell_a.toml`, OCP1dB, 17.80 dBm at ss_hot |
+| `pa_adaptive_bias` | 92 x 59 um | 6 | 106 fingers | 6 | `signoff/pa_adaptive_bias.toml`, turn-on sigma, 0.109 dB at ss_cold |
+
+![Cell B](doc/pa_cell_b_layout.png)
+
+![Cell A](doc/pa_cell_a_layout.png)
+
+![Adaptive bias cell](doc/pa_adaptive_bias_layout.png)
+
+The worst values come from `signoff run` of each cell's configuration, in which the other
+leaves are schematics, and each of the three runs ends in `SIGNOFF PASS` with DRC and LVS clean.
+The layout pictures are drawn by `make plots` from the built GDS.
 
 ## Ports
 
@@ -81,22 +129,27 @@ The leaf cells, each an xschem schematic netlisted by `make netlist`, have these
 | `pa_cell_b` | INP INN OUTP OUTN VG2 VSS |
 | `pa_cell_a` | INP INN OUTP OUTN SELA VG2 VSS |
 | `pa_adaptive_bias` | INP INN V1 V2 VB0 SELA VSS |
-| `pa_bias_divider` | VDD VSS VPOL V1 V2 VB0 |
+| `pa_bias_divider` | VDD VSS VPOL V1 V2 VB0 VG2 |
 | `pa_feedback` | INP INN OUTP OUTN VSS |
 
 The adaptive bias cell has no VDD port, because its detector load returns to V2 (see
-doc/design_notes.rst). The feedback cell has a VSS port for the bodies of its rppd resistors.
+doc/design_notes.rst). The divider has a VG2 output for the cascode gates, which were tied to VDD
+in the first cut. The feedback cell has a VSS port for the bodies of its rppd resistors.
 
 ## Sign-off
 
 `signoff` is a required tool: it runs the benches at every corner and holds each figure to the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off. The current run ends
-in `SIGNOFF OPEN`, because the items in `signoff/pending` are not built yet: the layouts of cell
-A, cell B and the adaptive bias cell, the whole-PA benches on the extracted cells, the Python
-model with its agreement row and EVM, and two of the planted faults.
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off. The whole-PA run ends
+in `SIGNOFF OPEN`, because the items in `signoff/pending` are not built yet: the Python model
+with its agreement row and EVM, and the planted fault that moves a figure of the model. The runs
+of the three drawn cells end in `SIGNOFF PASS`.
 
-Other required tools are ngspice 45, xschem, GNU make, Python 3 with numpy, scipy, scikit-rf,
-matplotlib and pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
+Two faults are planted. `tests/faults/cascode_gate_wiring.patch` wires cell B's cascode gates to
+VSS in the top level and must fail `function_typical`. `tests/faults/cell_b_column_order.patch`
+types one entry of cell B's column order wrongly and must fail LVS.
+
+Other required tools are ngspice 45, xschem, Magic, GNU make, Python 3 with numpy, scipy,
+scikit-rf, matplotlib, klayout and pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
 
 ## Commands
 
@@ -109,35 +162,46 @@ Run the tests:
 
     make test
 
-`bash .ci/run` does what CI does: installs the Python packages, builds the netlists, runs the
-tests and runs `signoff run` on every configuration in `signoff/`.
+Build the layouts and the merged extracted netlists of the drawn cells:
+
+    make layout && make extracted
+
+`bash .ci/run` does what CI does: installs the Python packages, builds the netlists, the layouts
+and the merged netlists, runs the tests and runs `signoff run` on every configuration in
+`signoff/`.
 
 ## Benches
 
 Each bench is an ngspice deck in `benches/`. Figures are printed as `name = value`. The
-compression and back-off benches are run by `python3 -m huerta_pa.benches`, which writes the
-staircase into the run's folder, runs the decks and reduces the waveforms.
+compression, quiescent, back-off and release benches are run by Python (`python3 -m
+huerta_pa.benches`, `python3 -m huerta_pa.release`), which finds the devices that it measures
+by their nets in the run's netlists, writes the drive into the run's folder, runs the decks and
+reduces the waveforms.
 
 | Bench | Circuit | Main figures | CPU time at tt |
 |---|---|---|---|
-| `function` | whole PA, -10 dBm then +9 dBm | `gain_db`, SelA at both levels, cell currents | 4 s |
-| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v` | 48 to 59 s a supply |
-| `sparam` | core only, four ports as its only terminations, SelA at rest and at V2 | `k_min`, `delta_max`, `k_cm_min` | 2 s |
-| `turnon` | adaptive bias cell, divider and cell A, 0.1 dB/ns ramp | `pin_dbm` | 12 s a sample |
-| `quiescent` | whole PA, supply ramp, no drive | `pdc_mw` and each block's current | 3 s |
-| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 36 to 40 s |
+| `function` | whole PA, -10 dBm then +9 dBm | `gain_db`, SelA at both levels | not recorded |
+| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v` | 150 to 200 s a supply |
+| `sparam` | core only from 10 MHz, four ports as its only terminations, SelA at rest and at V2 | `k_min`, `delta_max`, `f_k_min_*`, `f_stable_down_to_*` | not recorded |
+| `turnon` | adaptive bias cell, divider and cell A, 0.1 dB/ns ramp | `pin_dbm` | not recorded |
+| `quiescent` | whole PA, supply ramp, no drive, 1.5 us | `pdc_mw`, `settle_pct` and each block's current | not recorded |
+| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 111 s |
+| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 34 s |
 
-CPU times are the user time of one `signoff sim` at tt on an 8-core development machine, about 1 s of
-which is signoff's own start-up, or the bench's own `cpu_s` figure for the two Python-driven benches.
+CPU times are the benches' own `cpu_s` figures in the extracted run above, on an 8-core machine
+with every corner running at once, so they include contention. That run of
+`signoff/huerta_pa.toml` took 13.5 minutes of wall time and 59 minutes of user CPU, so on 2 cores
+it would take about 30 minutes. This is an estimate, not a run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: `pa_cell_a`, `pa_cell_b`, `pa_adaptive_bias`, `pa_bias_divider`, `pa_feedback` |
+| `layout/` | Magic scripts of the drawn cells |
 | `spice/` | the hand-written top `huerta_pa`, lumped coils and baluns, antenna switch model |
 | `benches/` | ngspice decks |
-| `python/huerta_pa/` | netlisting, measurement code, bench drivers and plots |
+| `python/huerta_pa/` | netlisting, layout build, finger merge, measurement code, bench drivers and plots |
 | `tests/` | pytest tests, test cases and planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
