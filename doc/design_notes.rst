@@ -161,10 +161,11 @@ through the compression bench on the schematic:
    and \|Vgd\| to 3.33 V. The same VPOL with VG2 back at VDD gave 3.57 V, so the tap is needed.
    Kept.
 
-The drain damping resistor added for stability (below) asks for a little more drive. With it,
-the schematic's worst stress at 3.3 V is 3.44 V (\|Vgd\|, ff_hot) and 3.38 V (\|Vds\|, ss_cold),
-and the worst stack sum 6.58 V, in a run of every corner through ``signoff sim`` on the
-schematic. The quiescent power at tt and 3.3 V is 50.7 mW.
+The drain damping resistor added for stability (below) asks for a little more drive. With it
+and the later changes to the adaptive bias cell, the schematic's worst stress at 3.3 V is
+3.44 V (\|Vgd\|, ff_hot) and 3.35 V (\|Vds\|, ss_cold), and the worst stack sum 6.58 V
+(``signoff sim signoff/huerta_pa.toml compression --schematic``, every corner). The quiescent
+power at tt and 3.3 V is 51.0 mW.
 
 Quiescent bench read before the bias settled
 --------------------------------------------

@@ -122,7 +122,8 @@ includes, judged by ``signoff run`` in CI.
        corner combined fast with hot.
      - serious
      - Corner ff_hot added to the locked limits. The circuit is mended as RV9 says.
-     - Rows stress_vds and stress_vgd at ff_hot and 3.3 V: 3.44 V worst on the schematic.
+     - Rows stress_vds and stress_vgd at ff_hot and 3.3 V: 3.44 V worst on the schematic, 3.42 V
+       extracted.
    * - RV2
      - M3 never conducts inside SelA's 0.27 V span, and the decay (about 70 ns) misses 50 ns.
      - serious
@@ -147,7 +148,7 @@ includes, judged by ``signoff run`` in CI.
      - moderate
      - VPOL current raised by about 10 %, which removes cell B's own class-AB expansion at
        ff_hot. The first VG2 attempts had taken it to 1.61 dB (design notes).
-     - Row gain_flatness at ff_hot (locked): 1.20 dB on the schematic.
+     - Row gain_flatness at ff_hot (locked): 1.10 dB on the schematic, 1.16 dB extracted.
    * - RV5
      - An extracted netlist with another device count moves the gain through the card's gate
        resistance, for reasons that are not the layout's.
@@ -192,7 +193,7 @@ includes, judged by ``signoff run`` in CI.
      - VG2 from a threshold-tracking tap of four weak-inversion diodes (doc/design_notes.rst,
        "Gate-drain stress"), with the VPOL change of RV4.
      - Rows stress_vds and stress_vgd (locked). The compression bench prints ``stack_sum_v``:
-       6.58 V worst on the schematic, at ff_hot.
+       6.58 V worst on the schematic and 6.49 V extracted.
    * - RV10
      - A model of DC cells has almost no AM-PM, so its EVM can pass where the transistors fail.
      - serious for the model

@@ -241,3 +241,21 @@ def test_function_post_refuses_a_deck_with_other_levels(tmp_path):
     write_function_run(tmp_path, 0.5)
     with pytest.raises(ValueError, match="envelope"):
         benches.function_post(tmp_path)
+
+
+# STACK SUM
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 2.0), (2.0, 3.0)])
+def test_stack_sum_takes_the_worst_pair_in_either_order(first, second):
+    time = np.linspace(0, 1e-9, 101)
+    swing = np.sin(2 * np.pi * 2.45e9 * time)
+    data = {
+        "time": time,
+        "v(d1)": 3.0 + first * swing, "v(g1)": 0.8 - 0.5 * swing,
+        "v(d2)": 3.0 + second * swing, "v(g2)": 0.8 - 0.5 * swing,
+    }
+    pairs = [(hierarchy.Mos("x.c1", "d1", "b", "m1"), hierarchy.Mos("x.i1", "m1", "g1", "0")),
+             (hierarchy.Mos("x.c2", "d2", "b", "m2"), hierarchy.Mos("x.i2", "m2", "g2", "0"))]
+    # drain peak 3 + 3 against gate trough 0.8 - 0.5
+    assert benches.stack_sum(data, pairs, 0, 1e-9) == pytest.approx(3.0 + 3.0 - 0.3, abs=2e-3)
