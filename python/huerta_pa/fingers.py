@@ -56,10 +56,9 @@ def merge(text, copies=None):
     instances (`copies`, from schematic_copies) is split back into as many devices.
     """
     copies = copies or {}
-    lines = text.splitlines()
     devices = {}
     kept = []
-    for line in lines:
+    for line in text.splitlines():
         words = line.split()
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS_MODELS:
             kept.append(line)
@@ -71,15 +70,15 @@ def merge(text, copies=None):
                 raise MergeError(f"{words[0]}: unexpected word {word!r}")
             key, value = word.split("=", 1)
             values[key.lower()] = value
-        for key in ("w", "l"):
-            if key not in values:
-                raise MergeError(f"{words[0]}: no {key}")
+        if "w" not in values:
+            raise MergeError(f"{words[0]}: no w")
         if values.get("ng", "1") not in ("1", "1.0"):
             raise MergeError(f"{words[0]}: already has ng={values['ng']}")
         key = mos_key(words)
         if key not in devices:
-            devices[key] = {"name": words[0], "drain": drain, "source": source, "fingers": 0,
-                            "l": values["l"], "extra": {}, **{name: 0.0 for name in SUMMED}}
+            devices[key] = {"name": words[0], "drain": drain, "gate": gate, "source": source,
+                            "bulk": bulk, "model": model, "fingers": 0, "l": values["l"], "extra": {},
+                            **{name: 0.0 for name in SUMMED}}
             kept.append(key)
         device = devices[key]
         turned = drain != device["drain"]
@@ -101,13 +100,11 @@ def merge(text, copies=None):
         if device["fingers"] % parts:
             raise MergeError(f"{device['name']}: {device['fingers']} fingers do not split into "
                              f"the schematic's {parts} copies")
-        words = next(line.split() for line in lines if line.split()[:1] == [device["name"]])
-        gate, bulk, model = words[2], words[4], words[5]
         sizes = " ".join(f"{name}={device[name] / parts:.6g}" for name in SUMMED)
         extra = "".join(f" {name}={value}" for name, value in device["extra"].items())
         for part in range(parts):
             name = device["name"] if part == 0 else f"{device['name']}_{part}"
-            out.append(f"{name} {device['drain']} {gate} {device['source']} {bulk} {model} "
+            out.append(f"{name} {device['drain']} {device['gate']} {device['source']} {device['bulk']} {device['model']} "
                        f"l={device['l']} ng={device['fingers'] // parts} {sizes}{extra}")
     return "\n".join(out) + "\n"
 

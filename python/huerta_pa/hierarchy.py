@@ -122,7 +122,7 @@ def power_stack(devices, cell):
     one diffusion on a mid node. Both come back turned so that the mid node is the input's drain
     and the cascode's source. Devices with every diffusion on ground (shorted dummies) are neither.
     """
-    inside = [device for device in devices if device.name.startswith(cell + ".")]
+    inside = cell_devices(devices, cell)
     inputs = grounded(inside)
     mid_nodes = {device.drain for device in inputs}
     cascodes = []
