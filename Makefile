@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=python $(PYTHON)
 
-.PHONY: netlist layout extracted test clean golden plots
+.PHONY: netlist layout extracted test clean golden plots datasheet
 
 netlist:
 	$(RUN) -m huerta_pa.netlist
@@ -21,5 +21,8 @@ clean:
 golden:
 	$(RUN) -m huerta_pa.netlist --golden tests/cases/leaves_reference.spice
 
-plots:
+plots: datasheet
 	$(RUN) -m huerta_pa.plots
+
+datasheet:
+	$(RUN) -m huerta_pa.datasheet

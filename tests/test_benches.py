@@ -202,7 +202,7 @@ def test_header_includes_skip_the_pdk(tmp_path):
               ".include build/schematic/pa_feedback.spice\n"
               ".param vdd=3.0\n")
     found = benches.header_includes(header, str(tmp_path / "pdk"))
-    assert found == [tmp_path / "build/schematic/pa_cell_b.spice", benches.ROOT / "build/schematic/pa_feedback.spice"]
+    assert found == [tmp_path / "build/schematic/pa_cell_b.spice", benches.project_root() / "build/schematic/pa_feedback.spice"]
 
 
 # FUNCTION BENCH

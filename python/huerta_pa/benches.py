@@ -16,7 +16,6 @@ FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-ROOT = Path(__file__).resolve().parents[2]
 PROJECT_SPICE = ("spice/huerta_pa.spice", "spice/passives.spice", "spice/antenna_switch.spice")
 
 # Compression staircase: coarse far below compression, 0.5 dB near it. The top level must sit
@@ -173,6 +172,14 @@ def function_post(folder):
 
 # COMPRESSION
 
+def project_root():
+    """The project's root. signoff starts every command there, in a fault's patched copy too."""
+    here = Path.cwd()
+    if not (here / "spice" / "huerta_pa.spice").is_file():
+        raise FileNotFoundError(f"{here} is not the project's root (no spice/huerta_pa.spice)")
+    return here
+
+
 def header_includes(header_text, pdk_root):
     """Files that the run's header includes from outside the PDK: leaves kept as schematics."""
     found = []
@@ -182,7 +189,7 @@ def header_includes(header_text, pdk_root):
             path = Path(words[1].strip("'\""))
             if pdk_root and path.resolve().is_relative_to(Path(pdk_root).resolve()):
                 continue
-            found.append(path if path.is_absolute() else ROOT / path)
+            found.append(path if path.is_absolute() else project_root() / path)
     return found
 
 
@@ -190,7 +197,7 @@ def _netlist_text():
     parts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     parts += [path.read_text() for path in header_includes(header, os.environ.get("PDK_ROOT", ""))]
-    parts += [(ROOT / name).read_text() for name in PROJECT_SPICE]
+    parts += [(project_root() / name).read_text() for name in PROJECT_SPICE]
     return "\n".join(parts)
 
 
@@ -210,11 +217,12 @@ def _run_ngspice(deck_path, log_path):
 def _compose(folder, deck_name, extra):
     """Header, cells, project SPICE and the bench deck, with the run's own include."""
     folder = Path(folder)
+    root = project_root()
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    body = (ROOT / "benches" / deck_name).read_text()
+    body = (root / "benches" / deck_name).read_text()
     title, rest = body.split("\n", 1)
     text = [title, header, f".include {os.environ['SIGNOFF_NETLIST']}"]
-    text += [f".include {ROOT / name}" for name in PROJECT_SPICE]
+    text += [f".include {root / name}" for name in PROJECT_SPICE]
     text.append(extra)
     text.append(rest)
     path = folder / deck_name
@@ -322,8 +330,10 @@ def compression_command():
     worst = max(range(level + 1), key=lambda k: stress[k][1])
     print(f"worst |Vgd| {stress[worst][1]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][3]}; "
           f"packet start {packet_vgd:.3f} V in {packet_vgd_device}")
-    rows = ["pin_dbm,pout_dbm,gain_db,pdc_mw,sela_share,vds_v,vgd_v"]
-    rows += [f"{pin},{pout[k]:.4f},{pout[k] - pin:.4f},{1e3 * pdc[k]:.3f},{share[k]:.4f},{vds[k]:.4f},{vgd[k]:.4f}"
+    pae = 100 * (spectrum.watts(pout) - spectrum.watts(np.array(STAIRCASE_DBM))) / pdc
+    rows = ["pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct,sela_v,sela_share,vds_v,vgd_v"]
+    rows += [f"{pin},{pout[k]:.4f},{pout[k] - pin:.4f},{1e3 * pdc[k]:.3f},{pae[k]:.3f},{sela[k]:.4f},"
+             f"{share[k]:.4f},{vds[k]:.4f},{vgd[k]:.4f}"
              for k, pin in enumerate(STAIRCASE_DBM)]
     (folder / "levels.csv").write_text("\n".join(rows) + "\n")
     for index, pin in enumerate(STAIRCASE_DBM):

@@ -31,7 +31,7 @@ def _is_number(text):
     return True
 
 
-def read(path):
+def _lines(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -40,6 +40,24 @@ def read(path):
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise ValueError(f"{path}: file is empty")
+    return lines
+
+
+def read(path):
+    return _parse(_lines(path), path)
+
+
+def read_blocks(path):
+    """Every table of a file that ngspice appended to (set appendwrite), in order."""
+    lines = _lines(path)
+    starts = [index for index, (_, fields) in enumerate(lines) if not _is_number(fields[0])]
+    if not starts or starts[0] != 0:
+        raise ValueError(f"{path}: no header line (set wr_vecnames before wrdata)")
+    ends = starts[1:] + [len(lines)]
+    return [_parse(lines[start:end], path, minimum_rows=1) for start, end in zip(starts, ends)]
+
+
+def _parse(lines, path, minimum_rows=2):
 
     names = lines[0][1]
     if all(_is_number(field) for field in names):
@@ -48,8 +66,8 @@ def read(path):
 
     # NUMERIC BODY
     rows = lines[1:]
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    if len(rows) < minimum_rows:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least {minimum_rows} are needed")
     for number, fields in rows:
         if len(fields) != len(names):
             raise ValueError(

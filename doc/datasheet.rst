@@ -1,0 +1,185 @@
+huerta-pa datasheet
+===================
+
+huerta-pa is a 2.45 GHz differential power amplifier hard IP on IHP SG13G2, built from sg13_hv
+devices for the transmitter of a low-power 2.4 GHz radio SoC. Two cascode pairs share one load.
+Cell B is the larger pair and is biased in class AB. Cell A is a quarter of its size and idles in
+class C, with its input gates on SelA. An adaptive bias cell detects the input amplitude and lifts
+SelA as the drive rises, so that cell A comes up to class AB as cell B starts to compress. The
+amplifier is single-ended at RFIN and RFOUT, with a lumped balun at each side.
+
+Block diagram
+-------------
+
+::
+
+    RFIN   cap_cmim  input balun     INP/INN                           OUTP/OUTN  drain tank      HP match        output balun    RFOUT
+    ---->--||---->(lumped, Q 10)--+----------> cell B ---------+-------------->(CT coil to VDD, -->(series     --->(lumped, Q 10)--+--> antenna
+                  CT = VPOL       |  (gates at VPOL)           |                1.8 pF a side)     cap_cmim)      CT = VSS           | switch
+                                  +--cap_cmim--> cell A -------+                                                                cap_cmim
+                                  |  (gates at SelA)           |
+                                  +----- feedback (rppd + cap_cmim, each drain to its own gate; 2 kohm across the drains)
+                                  |
+                                  +--cap_cmim--> adaptive bias --> SelA
+                                                  ^ V1 V2 VB0
+                             bias divider --------+ VPOL V1 V2 VB0, and VG2 to both cells' cascode gates
+
+The coils, baluns and match inductors are lumped models with a Q of 10 at 2.45 GHz, because the
+kit has no inductor model for ngspice.
+
+Ports
+-----
+
+======  =========  =====================================================
+Port    Direction  Description
+======  =========  =====================================================
+RFIN    input      50 ohm single-ended RF input
+RFOUT   output     50 ohm single-ended RF output, to the antenna switch
+VDD     supply     3.0 to 3.3 V
+VSS     supply     ground
+======  =========  =====================================================
+
+Operating conditions
+--------------------
+
+============  ==========================================================================
+Parameter     Condition
+============  ==========================================================================
+Supply (VDD)  3.0 to 3.3 V
+Temperature   -40 to 85 C
+Frequency     2.45 GHz
+Source        50 ohm, single-ended, at RFIN
+Load          antenna-switch model at RFOUT (1 ohm series, 0.1 pF shunt, 50 ohm antenna)
+============  ==========================================================================
+
+Output power is taken at the antenna, after the switch model. Input power is the source's
+available power.
+
+Corners
+-------
+
+The rows are simulated at the five corners below, except those that the specification holds at
+one corner. The slow corners take worst-case resistors, capacitors and HBTs, the fast ones
+best-case. A row that sets its own supply (for example OCP1dB at 3.0 V) overrides the corner's
+supply.
+
+=======  =======  ======  ===========  ==========
+Corner   Devices  Supply  Temperature  Passives
+=======  =======  ======  ===========  ==========
+tt       typical  3.0 V   27 C         typical
+ss_cold  slow     3.0 V   -40 C        worst case
+ss_hot   slow     3.0 V   85 C         worst case
+ff_cold  fast     3.3 V   -40 C        best case
+ff_hot   fast     3.0 V   85 C         best case
+=======  =======  ======  ===========  ==========
+
+Electrical characteristics
+--------------------------
+
+The tables are written by ``make datasheet`` (python/huerta_pa/datasheet.py) from the values of
+``signoff run signoff/huerta_pa.toml``. For each row we give the least and the greatest value over
+the corners at which the row is held, and the tt value as typical. A row measured at two supplies
+has one line for each. Every limit is the one locked in signoff/huerta_pa.limits.toml or set in
+signoff/huerta_pa.toml, and a stretch row is a goal rather than a requirement.
+
+The source column says which netlist gave the figure:
+
+- **extracted cells**: cell B, cell A and the adaptive bias cell come from Magic's extraction with
+  each copy's fingers merged back into one device, while the bias divider and the feedback network
+  come from their schematics. signoff itself labels these rows "on the schematic", because two
+  leaves are not drawn.
+- **model**: the behavioural model, judged against the transistor netlists.
+
+A row with no value reads "not measured", and a row whose value misses its limit reads "missed"
+with the corners where it does.
+
+.. include:: characteristics.rst
+
+Curves
+------
+
+Every curve below is drawn by ``make plots`` (python/huerta_pa/plots.py) from the folders of
+``signoff run signoff/huerta_pa.toml``. The title of each plot names its corner and the netlist
+read from the bench's own cells file.
+
+.. figure:: large_signal_tt.png
+
+   Output power, gain and PAE against available input power at tt and 3.0 V, from the compression
+   bench of ``signoff run signoff/huerta_pa.toml`` with the drawn cells extracted.
+
+.. figure:: large_signal_worst.png
+
+   The same at the corner with the lowest OCP1dB at 3.0 V in that run (named in the title), with
+   the drawn cells extracted.
+
+.. figure:: compression_tt.png
+
+   Output power and gain at tt at 3.0 and 3.3 V, from the compression bench of the same run with
+   the drawn cells extracted.
+
+.. figure:: sela.png
+
+   SelA against available input power at tt and at the corner with the lowest OCP1dB, 3.0 V, from
+   the compression bench of the same run with the drawn cells extracted.
+
+.. figure:: stability_tt.png
+
+   Differential K of the core at tt with SelA at rest and forced to V2, from the sparam bench of the
+   same run with the drawn power cells extracted. The bench terminates the core with its four ports
+   alone, so the passives lend it no loss.
+
+.. figure:: model_tt.png
+
+   AM-AM and AM-PM of the behavioural model (lines) against the model bench's transistor levels
+   with the drawn cells extracted (markers) at tt, from the same run. Phases are relative to the
+   lowest level.
+
+.. figure:: spectrum_tt.png
+
+   Power spectral density of the multicarrier record at the input and at RFOUT at tt, from the
+   behavioural model in the same run.
+
+Behavioural model
+-----------------
+
+The behavioural model is a Python description of the PA by its AM-AM and AM-PM conversion and
+its output noise floor, with parameters from block simulations of the transistor netlists. The
+model bench runs the transistors and the model at the same drive levels, and plays a multicarrier
+record through the model for its spectrum and EVM. Two rows judge the model. ``model_ocp1db``
+holds its OCP1dB within 1 dB of the transistor netlists at each corner, and the stretch row
+``evm`` asks for an EVM of -25 dB or better at 6 dB back-off.
+
+.. note::
+
+   Figures of the model are pending. The OCP1dB error at each corner and the EVM at 6 dB back-off
+   will be taken from the final run of ``signoff run signoff/huerta_pa.toml``. Until then both rows
+   read "not measured" in the tables above.
+
+Drawn cells
+-----------
+
+Cell B, cell A and the adaptive bias cell are drawn in Magic and are clean in DRC and LVS. The
+bias divider and the feedback network are not drawn yet.
+
+====================  ===============  ================
+Cell                  Size             MOS in schematic
+====================  ===============  ================
+``pa_cell_b``         249.4 x 70.5 um  32
+``pa_cell_a``         108.1 x 72.6 um  16
+``pa_adaptive_bias``  92 x 59 um       6
+====================  ===============  ================
+
+The pictures are drawn by ``make plots`` from build/layout/CELL.gds, which ``make layout`` builds
+from the Magic scripts in layout/.
+
+.. figure:: pa_cell_b_layout.png
+
+   Cell B (``pa_cell_b``), the drawn layout.
+
+.. figure:: pa_cell_a_layout.png
+
+   Cell A (``pa_cell_a``), the drawn layout.
+
+.. figure:: pa_adaptive_bias_layout.png
+
+   Adaptive bias cell (``pa_adaptive_bias``), the drawn layout.
