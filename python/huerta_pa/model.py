@@ -47,7 +47,12 @@ class Cell:
     gate_v indexes the device gate (for cell A, behind its coupling capacitor). The linear parts
     come from AC runs at the bias, indexed by harmonic 0..HARMONICS:
     drain_reactive  Y22(k f) - Y22(0), the drain admittance that the DC table can't hold
-    transfer        Y21(k f) / gm(0), the lag of the current between gate and drain
+    transfer        Y21(k f) / gm(0), the lag and loss of the current between gate and drain
+
+    The transfer's phase at the fundamental is taken as a delay of the drive that reaches the
+    intrinsic gate (gate resistance into Cgs): it rotates the gate phasor before the table, so
+    the knee's current harmonics lag with the gate instead of being turned after it. Its
+    magnitude at harmonic k scales the current harmonic k.
     follow_drain    cascode-gate voltage per drain voltage
     follow_gate     cascode-gate voltage per gate voltage
     """
@@ -98,7 +103,9 @@ class Cell:
 class Gate:
     """Large-signal input admittance of one cell half against gate amplitude and SelA.
 
-    transfer is the device gate's fundamental per port fundamental (1 for cell B, the coupling
+    It is measured with the cells draining into the PA's own network, so that it holds the
+    gate charge that the drain's swing into the knee pulls through Cgd as well as Cgs. transfer
+    is the device gate's fundamental per port fundamental (1 for cell B, the coupling
     capacitor's divider for cell A).
     """
 
@@ -255,16 +262,17 @@ class Model:
         outside = 0.0
         for cell, port, dc in ((self.cell_b, self.gate_b, self.network.gate_open_v), (self.cell_a, self.gate_a, sela)):
             device_gate = port.gain(amplitude, sela) * gate
+            delay = cell.transfer[1] / abs(cell.transfer[1])
             gate_phasors = np.zeros(HARMONICS + 1, complex)
             gate_phasors[0] = dc
-            gate_phasors[1] = device_gate
+            gate_phasors[1] = delay * device_gate
             cascode_phasors = cell.follow_drain * drain
             cascode_phasors[0] = self.bias.cascode_v
             cascode_phasors[1] += cell.follow_gate[1] * device_gate
             vg = self.waveform(gate_phasors)
             vc = self.waveform(cascode_phasors)
             current = self.harmonics(cell.current(vc, vg, vd))
-            current[1:] *= cell.transfer[1:]
+            current[1:] *= np.abs(cell.transfer[1:])
             current[1:] += cell.drain_reactive[1:] * drain[1:]
             total += current
             gate_current += port.admittance(amplitude, sela) * gate

@@ -38,7 +38,7 @@ SELA_RELEASE_NS = 200.0
 SELA_DWELL_NS = 40.0
 SELA_WINDOW_NS = 8.0
 SELA_STEP_EMF_V = 4.0  # the release bench's burst
-SELA_LEVELS_EMF_V = [0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0, 2.3, 2.6, 3.0, 3.4, 3.9, 4.5, 5.2]
+SELA_LEVELS_EMF_V = [0.2, 0.5, 0.8, 1.1, 1.25, 1.4, 1.55, 1.7, 1.85, 2.0, 2.3, 2.6, 3.0, 3.4, 3.9, 4.5, 5.2]
 
 # Transistor compression: a few levels, dense about the 1 dB point, each settled from the one below
 LEVELS_DBM = [-10.0, -4.0, 0.0, 3.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0]
@@ -189,34 +189,41 @@ def run_knee_check(folder, vdd, vg2, vpol):
     return gate, block[0]["i(vsense_b)"]
 
 
-def run_gates(folder, bias, nodes, sela_levels):
+def run_gates(folder, bias, nodes, sela_levels, network_text):
+    """Small-signal runs at fixed drains, then the loaded gate staircase at each SelA level."""
+    cascode_nodes = " ".join(hierarchy.voltage(node) for node in (nodes["b"][0], nodes["a"][0]))
+    gate_nodes = " ".join(hierarchy.voltage(node) for node in (nodes["b"][1], nodes["a"][1])
+                          if node not in ("gate_bp", "gate_ap"))
+    params = (f".param vpol_v={bias['vpol']:.6f} vg2_v={bias['vg2']:.6f} "
+              f"sela_v={sela_levels[len(sela_levels) // 2]:.6f}\n")
+    extra = params + ".control\n"
+    extra += f"set harmonics = {model.HARMONICS}\nset top_frequency = {TOP_FREQUENCY:.6e}\n"
+    extra += f"set cascode_nodes = ( {cascode_nodes} )\nset gate_nodes = ( {gate_nodes} )\n.endc\n"
+    deck = _compose(folder, "model_gates.sp", extra)
+    for name in ("model_drain_ac.txt", "model_gate_ac.txt"):
+        (folder / name).unlink(missing_ok=True)
+    _run_ngspice(deck, folder / "model_gates.log")
+
     amplitudes = GATE_AMPLITUDES_V
     dwell = GATE_DWELL_CYCLES * PERIOD
     points = [(0.0, 0.0)]
     for index, amplitude in enumerate(amplitudes):
         points += [(index * dwell + RAMP_CYCLES * PERIOD, amplitude), ((index + 1) * dwell, amplitude)]
     stop = len(amplitudes) * dwell
-    cascode_nodes = " ".join(hierarchy.voltage(node) for node in (nodes["b"][0], nodes["a"][0]))
-    gate_nodes = " ".join(hierarchy.voltage(node) for node in (nodes["b"][1], nodes["a"][1])
-                          if node not in ("gate_bp", "gate_ap"))
-    extra = f".param vpol_v={bias['vpol']:.6f} vg2_v={bias['vg2']:.6f} sela_v={sela_levels[len(sela_levels) // 2]:.6f}\n"
-    extra += pwl_line("venvelope", points)
-    extra += ".control\n"
-    extra += f"set harmonics = {model.HARMONICS}\nset top_frequency = {TOP_FREQUENCY:.6e}\n"
-    extra += f"set cascode_nodes = ( {cascode_nodes} )\nset gate_nodes = ( {gate_nodes} )\n"
+    extra = network_text + "\n" + params + pwl_line("venvelope", points) + ".control\n"
+    extra += f"set gate_nodes = ( {gate_nodes} )\n"
     extra += f"set sela_levels = ( {sweep_text(sela_levels)} )\nset tstop = {stop + PERIOD:.6e}\n.endc\n"
-    deck = _compose(folder, "model_gates.sp", extra)
-    for name in ("model_drain_ac.txt", "model_gate_ac.txt", "model_gates.txt"):
-        (folder / name).unlink(missing_ok=True)
-    _run_ngspice(deck, folder / "model_gates.log")
+    deck = _compose(folder, "model_admittance.sp", extra)
+    (folder / "model_admittance.txt").unlink(missing_ok=True)
+    _run_ngspice(deck, folder / "model_admittance.log")
     return (wrdata.read_blocks(folder / "model_drain_ac.txt"), wrdata.read_blocks(folder / "model_gate_ac.txt"),
-            wrdata.read_blocks(folder / "model_gates.txt"), amplitudes, dwell)
+            wrdata.read_blocks(folder / "model_admittance.txt"), amplitudes, dwell)
 
 
 def gate_tables(blocks, amplitudes, dwell, nodes, sela_levels, vpol):
     """Admittance and device-gate transfer of each cell half at each amplitude and SelA level."""
     if len(blocks) != len(sela_levels):
-        raise ValueError(f"model_gates.txt: {len(blocks)} runs for {len(sela_levels)} SelA levels")
+        raise ValueError(f"model_admittance.txt: {len(blocks)} runs for {len(sela_levels)} SelA levels")
     results = {"b": ([], []), "a": ([], [])}
     for block in blocks:
         time_s = block["time"]
@@ -247,8 +254,8 @@ def cell_model(name, levels, gate, drain, current, drain_ac, gate_ac, nodes, bia
     follow_drain = np.zeros(model.HARMONICS + 1, complex)
     follow_drain[1:] = high[cascode]
     device = np.ones(model.HARMONICS, complex) if name == "b" else gate_ac[device_gate]
-    table = model.Cell(levels, gate, drain, current, np.zeros(model.HARMONICS + 1), np.ones(model.HARMONICS + 1),
-                       np.zeros(model.HARMONICS + 1), np.zeros(model.HARMONICS + 1))
+    zeros = np.zeros(model.HARMONICS + 1)
+    table = model.Cell(levels, gate, drain, current, zeros, np.ones(model.HARMONICS + 1), zeros, zeros)
     step = 1e-3
     gm = float((table.current(vg2, bias_gate + step, vdd) - table.current(vg2, bias_gate - step, vdd)) / (2 * step))
     if gm <= 0:
@@ -330,7 +337,7 @@ def run_transistors(folder, vdd):
     dwell = DWELL_CYCLES * PERIOD
     points = staircase(LEVELS_DBM, dwell, RAMP_CYCLES * PERIOD)
     stop = len(LEVELS_DBM) * dwell
-    saves = "v(ant) i(vdd) v(envelope)"
+    saves = "v(ant) i(vdd) v(envelope) v(xpa.inp) v(xpa.inn) v(xpa.sela)"
     extra = pwl_line("venvelope", points)
     extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
     deck = _compose(folder, "compression.sp", extra)
@@ -342,12 +349,15 @@ def run_transistors(folder, vdd):
             raise ValueError(f"the staircase drives {drive:.4f} V where {level:+.1f} dBm needs "
                              f"{open_circuit_amplitude(level):.4f} V")
     pout, pdc = level_powers(data, LEVELS_DBM, dwell, vdd)
-    phase = []
-    for start, _ in level_windows(len(LEVELS_DBM), dwell):
+    phase, gate, sela = [], [], []
+    for start, end in level_windows(len(LEVELS_DBM), dwell):
         output = spectrum.tone_phasor(data["time"], data["v(ant)"], FREQUENCY, start, MEASURE_CYCLES)
         phase.append(np.angle(output))
+        half = (data["v(xpa.inp)"] - data["v(xpa.inn)"]) / 2
+        gate.append(spectrum.tone_phasor(data["time"], half, FREQUENCY, start, MEASURE_CYCLES))
+        sela.append(spectrum.mean_value(data["time"], data["v(xpa.sela)"], start, end))
     phase = np.degrees(np.unwrap(phase))
-    return np.array(LEVELS_DBM), pout, pdc, phase - phase[0]
+    return np.array(LEVELS_DBM), pout, pdc, phase - phase[0], np.array(gate), np.array(sela)
 
 
 # MODEL
@@ -363,7 +373,8 @@ def build(folder, vdd):
                         "drain_a"),
     }
     sela_levels = list(np.linspace(bias["vb0"], bias["v2"], SELA_STEPS))
-    drain_ac, gate_ac, gates, amplitudes, dwell = run_gates(folder, bias, nodes, sela_levels)
+    network_text = network_subcircuit((project_root() / "spice" / "huerta_pa.spice").read_text())
+    drain_ac, gate_ac, gates, amplitudes, dwell = run_gates(folder, bias, nodes, sela_levels, network_text)
     if len(drain_ac) != 2 or len(gate_ac) != 1:
         raise ValueError("model_drain_ac.txt or model_gate_ac.txt: unexpected number of runs")
     gate_b, gate_a = gate_tables(gates, amplitudes, dwell, nodes, sela_levels, bias["vpol"])
@@ -421,7 +432,7 @@ def main():
 
     pa, bias = build(folder, vdd)
     characterised = time.process_time() - started + _child_cpu()
-    pin, pout, pdc, phase = run_transistors(folder, vdd)
+    pin, pout, pdc, phase, gate, sela = run_transistors(folder, vdd)
     transistors = compression.analyse(pin, pout, pdc)
 
     # MODEL AGAINST TRANSISTORS
@@ -469,8 +480,13 @@ def main():
     figure("cpu_s", time.process_time() - started + _child_cpu())
     print("noise floor: small-signal estimate from .noise at the quiescent point")
     for index, level in enumerate(pin):
-        print(f"level {level:+6.1f} dBm  transistors {pout[index]:+7.2f} dBm {phase[index]:+6.2f} deg  "
-              f"model {level_pout[index]:+7.2f} dBm {level_phase[index]:+6.2f} deg")
+        point = at_levels[index]
+        gate_turn = np.degrees(np.angle(gate[index] / gate[0]))
+        model_turn = np.degrees(np.angle(point.gate_v / at_levels[0].gate_v))
+        print(f"level {level:+6.1f} dBm  transistors {pout[index]:+7.2f} dBm {phase[index]:+6.2f} deg "
+              f"gate {abs(gate[index]):.3f} V {gate_turn:+6.2f} deg SelA {sela[index]:.3f} V  "
+              f"model {level_pout[index]:+7.2f} dBm {level_phase[index]:+6.2f} deg "
+              f"gate {abs(point.gate_v):.3f} V {model_turn:+6.2f} deg SelA {point.sela_v:.3f} V")
 
     rows = ["pin_dbm,pout_transistor_dbm,phase_transistor_deg,pout_model_dbm,phase_model_deg"]
     rows += [f"{level},{pout[k]:.4f},{phase[k]:.3f},{level_pout[k]:.4f},{level_phase[k]:.3f}" for k, level in enumerate(pin)]
