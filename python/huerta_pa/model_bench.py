@@ -475,7 +475,8 @@ def main():
     figure("record_sela_peak_v", sela_peak)
     figure("sela_attack_ns", 1e9 * pa.adaptive.attack_s)
     figure("sela_release_ns", 1e9 * pa.adaptive.release_s)
-    figure("table_outside_share", max(point.outside for point in points))
+    stressed = MODEL_SWEEP_DBM <= result.ip1db_dbm + 3.0
+    figure("table_outside_share", max(point.outside for point, kept in zip(points, stressed) if kept))
     figure("characterise_cpu_s", characterised)
     figure("cpu_s", time.process_time() - started + _child_cpu())
     print("noise floor: small-signal estimate from .noise at the quiescent point")
