@@ -260,3 +260,41 @@ above 0.3 dB, 1 point of PAE, 0.05 V of stress or 0.02 of K:
 - The least K at ss_cold is 0.030 lower (1.056 against 1.086). With ``pre_layout=1`` the
   extracted K there is 1.084, so the difference is the card's overlap allowance. Every corner
   stays above the 1.05 aimed at.
+
+Behavioural model
+-----------------
+
+Figures in this section come from the model bench at tt and 3.0 V with the drawn cells
+extracted, run outside CI as ``signoff sim signoff/huerta_pa.toml model --corner tt`` while
+the model was brought up. The final figures at every corner are in doc/datasheet.rst.
+
+- **AM-PM from turning the current.** The cells' current lags the gate by the phase of
+  Y21(f)/gm(0), about -34 degrees for cell B. Turning each current harmonic by that phase after
+  the DC table gave +24 degrees of AM-PM at OCP1dB, where the transistors' own run gives 6 to
+  12 degrees: the knee's harmonics were turned by the fundamental's lag, not by k times it. The
+  phase is now read as a delay of the drive at the intrinsic gate. It turns the gate phasor
+  before the table, and only the magnitude of Y21(kf)/gm(0) scales harmonic k. The AM-PM
+  then came within 4 degrees of the transistors at every level.
+- **Gate amplitude 7 to 11 % high at large drive.** The large-signal gate admittance was first
+  taken with the drains on fixed supplies. The transistors' gate amplitude at +5 dBm was
+  0.778 V and the model's 0.861 V, which lifted SelA early and put the model 1.0 dB above the
+  transistors at +3 dBm. Adding the cells' small-signal Y12 brought the small-signal gate
+  within 1.5 % and left the large-signal error. The gate staircase now runs with both cells
+  draining into the PA's own network (benches/model_admittance.sp), so the gate takes the
+  charge that the drain's swing into the knee pulls through Cgd. The gate amplitude came
+  within 1.4 % at every level, and the OCP1dB error fell from 0.43 dB to 0.19 dB.
+- **Drain charge from small-signal capacitance.** To add the drain's own AM-PM, the drain
+  capacitance was taken from AC runs at 22 drain voltages and integrated into a charge. Below
+  2 V the cascode leaves saturation and the AC capacitance rises from 0.4 pF to 2 pF, because
+  it then sees the mid node through the channel. Charged at the quiescent gate, this turned the
+  model's AM-PM to -12 degrees at OCP1dB against +7 degrees in the transistors. That charge
+  depends on the gate as much as on the drain, so the table was removed and the drain keeps
+  its linear admittance at the bias. The model's AM-PM stays up to about 5 degrees below the
+  transistors' at the top levels; the bench prints the difference at each level.
+- **SelA staircase given in the wrong unit.** The first SelA staircase drove levels meant as
+  dBm as EMF volts, so SelA saturated at the first step and the model read a fixed cell A.
+  The staircase is now EMF volts throughout, with steps every 0.15 V where SelA moves (gate
+  amplitude 0.5 to 0.8 V), and the bench fails if the gate amplitudes do not rise with it.
+- **Single-row tables.** The AC runs at one frequency append one-row tables, which the reader
+  first refused as too short. ``wrdata.read_blocks`` now accepts one row a block, while
+  ``wrdata.read`` still asks for two.

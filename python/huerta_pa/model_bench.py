@@ -311,8 +311,7 @@ def run_sela(folder):
         cycles = int(window / PERIOD)
         amplitude.append(abs(spectrum.tone_phasor(time_s, data["v(inp)"], FREQUENCY, end - cycles * PERIOD, cycles)))
         settled.append(spectrum.mean_value(time_s, sela, end - window, end))
-    order = np.argsort(amplitude)
-    amplitude, settled = np.array(amplitude)[order], np.array(settled)[order]
+    amplitude, settled = np.array(amplitude), np.array(settled)
     if np.any(np.diff(amplitude) <= 0):
         raise ValueError("SelA staircase: gate amplitudes do not rise with the drive")
     return model.Adaptive(amplitude, settled, attack, decay)
