@@ -139,14 +139,20 @@ in the first cut. The feedback cell has a VSS port for the bodies of its rppd re
 ## Sign-off
 
 `signoff` is a required tool: it runs the benches at every corner and holds each figure to the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off. The whole-PA run ends
-in `SIGNOFF OPEN`, because the items in `signoff/pending` are not built yet: the Python model
-with its agreement row and EVM, and the planted fault that moves a figure of the model. The runs
-of the three drawn cells end in `SIGNOFF PASS`.
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/pending` is
+empty: every row, cell and fault of the specification is built. A stretch row is printed with
+its figure and gates nothing.
 
-Two faults are planted. `tests/faults/cascode_gate_wiring.patch` wires cell B's cascode gates to
-VSS in the top level and must fail `function_typical`. `tests/faults/cell_b_column_order.patch`
-types one entry of cell B's column order wrongly and must fail LVS.
+Three faults are planted, each a patch that signoff applies to a copy of the project:
+
+- `tests/faults/cascode_gate_wiring.patch` wires cell B's cascode gates to VSS in the top level
+  and must fail `function_typical`.
+- `tests/faults/cell_b_column_order.patch` types one entry of cell B's column order wrongly and
+  must fail LVS of `signoff/pa_cell_b.toml`.
+- `tests/faults/output_match_digit_swap.patch` types the N side's output series capacitor 93.37
+  um wide where the P side's is 39.37 um. The output is no longer balanced and the transistors'
+  OCP1dB falls by about 3 dB, while the model, built from the P half of a balanced PA, does not
+  follow; it must fail `model_ocp1db`, a figure of the model bench.
 
 Other required tools are ngspice 45, xschem, Magic, GNU make, Python 3 with numpy, scipy,
 scikit-rf, matplotlib, klayout and pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
@@ -187,6 +193,7 @@ reduces the waveforms.
 | `quiescent` | whole PA, supply ramp, no drive, 1.5 us | `pdc_mw`, `settle_pct` and each block's current | not recorded |
 | `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 111 s |
 | `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 34 s |
+| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | MODEL_CPU_TT |
 
 CPU times are the benches' own `cpu_s` figures in the extracted run above, on an 8-core machine
 with every corner running at once, so they include contention. That run of
@@ -204,4 +211,4 @@ it would take about 30 minutes. This is an estimate, not a run.
 | `python/huerta_pa/` | netlisting, layout build, finger merge, measurement code, bench drivers and plots |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
