@@ -142,18 +142,41 @@ read from the bench's own cells file.
 Behavioural model
 -----------------
 
-The behavioural model is a Python description of the PA by its AM-AM and AM-PM conversion and
-its output noise floor, with parameters from block simulations of the transistor netlists. The
-model bench runs the transistors and the model at the same drive levels, and plays a multicarrier
-record through the model for its spectrum and EVM. Two rows judge the model. ``model_ocp1db``
-holds its OCP1dB within 1 dB of the transistor netlists at each corner, and the stretch row
-``evm`` asks for an EVM of -25 dB or better at 6 dB back-off.
+The behavioural model (python/huerta_pa/model.py) describes the PA by its AM-AM and AM-PM
+conversion and its output noise floor. The model bench (``python3 -m huerta_pa.model_bench``)
+takes every parameter from block simulations of the transistor netlists at the corner that it is
+given, then builds the model and compares it with the transistors. Nothing in it is fitted to the
+transistor staircase that it is compared with.
 
-.. note::
+- **Power cells.** The drain current of each cell's P half against gate, cascode-gate and drain
+  voltage, from DC sweeps: gate -1 to 3 V and drain 0 to 6.5 V in 50 mV steps, at seven
+  cascode-gate levels from VG2 - 0.75 V to VG2 + 0.75 V. The drain's reactive admittance, the
+  gate-to-drain lag and the cascode gate's following come from AC runs at the bias, at the
+  fundamental and four harmonics.
+- **Gates.** Each cell's large-signal input admittance against gate amplitude (0.05 to 2.2 V) at
+  four SelA levels from VB0 to V2, from a staircase with the cells draining into the PA's own
+  network, placed on the model's gate node.
+- **Network.** The top level without its power cells, driven at the gates, the drains and the
+  source in odd and even mode at the fundamental and four harmonics.
+- **SelA.** Its settled value against gate amplitude from a staircase, and first-order attack and
+  release time constants from a step up and a step down, on the release bench's circuit.
+- **Noise.** ``.noise`` of the whole PA at its quiescent point, printed as a small-signal
+  estimate; ngspice's devices are silent in transient.
 
-   Figures of the model are pending. The OCP1dB error at each corner and the EVM at 6 dB back-off
-   will be taken from the final run of ``signoff run signoff/huerta_pa.toml``. Until then both rows
-   read "not measured" in the tables above.
+The model solves the P drain at five harmonics and the gate at the fundamental by harmonic
+balance for each drive level. A multicarrier record (64 subcarriers, 16-QAM, 20 MHz, 50 symbols,
+fixed seed) is carried through a table of its complex gain against drive and SelA, with SelA
+following the attack and release lags, at 6 dB below the model's OCP1dB, and its EVM is taken
+after one complex gain. ``model_ocp1db`` holds the model's OCP1dB within 1 dB of the transistor
+netlists at each corner, ``model_knee_table`` holds the tabled current at a 0.5 V drain within
+5 % of a separate DC sweep, and the stretch row ``evm`` asks for -25 dB or better.
+
+The table below is written by ``make datasheet`` from the model bench's logs of the same run. The
+transistor figures come from the bench's own 12-level staircase with the drawn cells extracted;
+the AM-PM difference is the largest over the levels up to 1 dB past the transistors' input 1 dB
+point. The OCP1dB step is the model's own, with the drain feed raised by 0.3 V and the bias held.
+
+.. include:: model_corners.rst
 
 Drawn cells
 -----------

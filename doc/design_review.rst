@@ -61,8 +61,18 @@ includes, judged by ``signoff run`` in CI.
    * - DR5
      - A model without the knee reads OCP1dB about 1 dB high at 3.0 V.
      - serious
-     - Cell currents are to be characterised against gate, cascode-gate and drain voltage.
-     - Not covered yet: the model is not built (pending).
+     - Cell currents tabled against gate, cascode-gate and drain voltage (drain 0 to 6.5 V in
+       50 mV steps); the model solves the drain against the network at five harmonics.
+     - Row model_ocp1db (at most 1 dB) at every corner, 0.19 dB at tt and 3.0 V and 0.10 dB at
+       ff_cold and 3.3 V, 0.34 dB worst (ss_cold), in CI's run of ``signoff/huerta_pa.toml`` with
+       the drawn cells extracted. The model bench prints the model's own OCP1dB step with the drain
+       feed 0.3 V higher: 0.83 to 0.90 dB over the corners; the compression bench's transistors
+       give 0.39 dB (ss_cold) to 0.85 dB (ff_hot), 0.72 dB at tt, with the bias moving with the
+       supply, which the model's step holds fixed, from 3.0 to 3.3 V. Row model_knee_table (at most
+       5 %): the tabled cell B current at a 0.5 V drain against a DC sweep off the table's grid,
+       0.49 to 0.62 % over the corners. Tests in tests/test_model.py: a hard knee at a known
+       voltage against the hand-computed compression point, and the supply step against a hand
+       calculation.
    * - DR6
      - .sp ports at 0 V DC switch the amplifier off, so K of the passives passes.
      - minor
@@ -108,9 +118,12 @@ includes, judged by ``signoff run`` in CI.
    * - R4
      - Nothing makes the whole-PA rows use the extracted cells.
      - serious
-     - The compression, sparam and backoff benches are to include the extracted cell A, cell B
-       and adaptive bias netlists once drawn.
-     - Not built yet: listed in signoff/pending (``extracted_whole_pa``).
+     - Each drawn cell's [[cell]] entry in ``signoff/huerta_pa.toml`` names its merged
+       extraction, so every whole-PA bench simulates cell A, cell B and the adaptive bias cell
+       as drawn.
+     - CI's run of ``signoff/huerta_pa.toml``, whose every row is judged on the extracted cells,
+       and one whole-PA row in each drawn cell's own configuration (``signoff/pa_cell_b.toml``,
+       ``signoff/pa_cell_a.toml``, ``signoff/pa_adaptive_bias.toml``).
    * - S1
      - At a packet start at 3.3 V, detector M1 saw 4.05 V between gate and drain because G2
        idled at VDD.
@@ -197,8 +210,15 @@ includes, judged by ``signoff run`` in CI.
    * - RV10
      - A model of DC cells has almost no AM-PM, so its EVM can pass where the transistors fail.
      - serious for the model
-     - Cell input admittance against gate amplitude and SelA, placed on the model's gate node.
-     - Not covered yet: the model is not built (signoff/pending).
+     - Cell input admittance against gate amplitude and SelA, placed on the model's gate node,
+       measured with the cells draining into the PA's own network.
+     - The model bench prints the model's AM-PM against the phase of RFOUT at each of the 12 levels
+       of its transistor staircase, and the largest difference up to 1 dB past the input 1 dB point
+       (``ampm_error_deg``): 5.1 degrees (ff_cold) to 8.1 degrees (ss_hot) in the same run. At the
+       OCP1dB point the model reads 0.9 to 10.5 degrees and the transistors 4.1 to 12.0 degrees,
+       the model lower at every corner. It also prints the EVM with SelA held settled
+       (``evm_static_sela_db``) beside the EVM with its lags (``evm_db``): -25.8 dB (ss_cold) to
+       -26.7 dB (tt) with the lags, within 0.11 dB of the settled figure at every corner.
    * - X1
      - Crossings of passives against transistors, run once outside CI: slow devices with
        best-case passives at -40 C and fast devices with worst-case passives at 85 C, 3.0 V,

@@ -359,7 +359,10 @@ def read_figures(path):
         match = FIGURE.match(line.strip())
         if not match:
             continue
-        value = float(match["value"])
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {match['name']} {match['value']!r} is not a number") from None
         if not math.isfinite(value):
             raise ValueError(f"{path}:{number}: {match['name']} is {match['value']}")
         figures[match["name"]] = value

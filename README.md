@@ -47,7 +47,11 @@ the row states. The worst value and its corner are given.
   feedback network from their schematics. signoff labels these rows "on the schematic",
   because two leaves are not drawn.
 - **Schematic**: `signoff sim signoff/huerta_pa.toml BENCH --schematic` for each bench, every
-  leaf from its schematic.
+  leaf from its schematic. The model bench was not run on the schematic ("not run").
+
+The model rows compare the behavioural model with the transistor netlists of the extracted run;
+their figures are the model's. doc/datasheet.rst gives every row with its minimum, typical and
+maximum over the corners.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
@@ -63,9 +67,9 @@ the row states. The worst value and its corner are given.
 | Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.856, ss_hot | 0.858, ss_hot | met |
 | Turn-on sigma, 30 seeds, 3.0 V | at most 1 dB | 0.078 dB, ss_cold | 0.109 dB, ss_cold | met |
 | Quiescent power, 3.3 V, 27 C | at most 60 mW | 51.0 mW, tt | 51.0 mW, tt | met |
-| Model OCP1dB against transistors | at most 1 dB | not built | not built | pending |
+| Model OCP1dB against transistors (`model_ocp1db`) | at most 1 dB | not run | 0.34 dB, ss_cold | met |
 | PAE gain at 6 dB back-off (stretch) | at least 1.5 points | 0.02 points, tt | 0.11 points, tt | missed |
-| Model EVM at 6 dB back-off (stretch) | -25 dB | not built | not built | pending |
+| Model EVM at 6 dB back-off (stretch) | at most -25 dB | not run | -25.81 dB, ss_cold | met |
 
 The project's own rows, from the same two runs:
 
@@ -77,6 +81,7 @@ The project's own rows, from the same two runs:
 | `release_decay`, burst end to 10 % of the rise left | at most 50 ns | 27.9 ns, ss_hot | 26.6 ns, ss_hot |
 | `sparam_bias_shift`, core current with the ports against without | at most 5 % | 1.1e-8 %, ss_hot | 9.0e-9 %, ss_cold |
 | `quiescent_settled`, supply current change over the last two windows | at most 1 % | 0.31 %, ss_cold | 0.33 %, ss_cold |
+| `model_knee_table`, tabled cell B current at a 0.5 V drain against a DC sweep | at most 5 % | not run | 0.62 %, tt |
 
 Every difference between the two columns larger than 0.3 dB, 1 point of PAE, 0.05 V of stress
 or 0.02 of K is explained in doc/design_notes.rst ("Schematic against extracted").
@@ -86,6 +91,35 @@ or 0.02 of K is explained in doc/design_notes.rst ("Schematic against extracted"
 ![Differential K of the core at tt](doc/stability_tt.png)
 
 Both plots are drawn by `make plots` from the folders of the extracted run.
+
+## Behavioural model
+
+`python/huerta_pa/model.py` models the PA by harmonic balance of tabled power cells against the
+linear network: each cell's drain current against gate, cascode-gate and drain voltage (the
+drain swept through the knee), its large-signal input admittance against gate amplitude and
+SelA, the network's response at the fundamental and four harmonics, SelA's settled transfer
+with separate attack and release lags, and an output noise floor from `.noise` (a small-signal
+estimate). The `model` bench takes all of them from block runs at its corner, runs its own
+12-level transistor staircase, and prints the model against it. It also carries a multicarrier
+record (64 subcarriers, 16-QAM, 20 MHz, 50 symbols, fixed seed) at 6 dB below the model's
+OCP1dB. From the extracted run above:
+
+| Corner | Model OCP1dB | Transistors | Error | AM-PM at OCP1dB, model / transistors | Largest AM-PM difference | EVM | Noise floor | Bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.0 V | 18.67 dBm | 18.48 dBm | 0.19 dB | 4.7 / 7.3 deg | 5.6 deg | -26.7 dB | -158.4 dBm/Hz | 333 s |
+| ss_cold, 3.0 V | 18.60 dBm | 18.27 dBm | 0.34 dB | 10.5 / 12.0 deg | 6.7 deg | -25.8 dB | -159.5 dBm/Hz | 363 s |
+| ss_hot, 3.0 V | 17.87 dBm | 17.73 dBm | 0.14 dB | 5.7 / 11.1 deg | 8.1 deg | -26.3 dB | -159.4 dBm/Hz | 320 s |
+| ff_cold, 3.3 V | 20.45 dBm | 20.35 dBm | 0.10 dB | 3.3 / 4.1 deg | 5.1 deg | -26.6 dB | -158.0 dBm/Hz | 319 s |
+| ff_hot, 3.0 V | 18.90 dBm | 18.79 dBm | 0.11 dB | 0.9 / 5.3 deg | 6.8 deg | -26.5 dB | -158.5 dBm/Hz | 306 s |
+
+The transistor figures are the bench's own staircase with the drawn cells extracted. The largest
+AM-PM difference is taken over the levels up to 1 dB past the transistors' input 1 dB point; the
+model's AM-PM is lower than the transistors' at every corner. The noise floor is a small-signal
+estimate from `.noise` at the quiescent point. CPU times include the bench's block runs and
+contention with the other corners of the same run.
+
+The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum over the
+corners and the model's figures at each corner, with the curves.
 
 ## Drawn cells
 
@@ -187,18 +221,21 @@ reduces the waveforms.
 | Bench | Circuit | Main figures | CPU time at tt |
 |---|---|---|---|
 | `function` | whole PA, -10 dBm then +9 dBm | `gain_db`, SelA at both levels | not recorded |
-| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v` | 150 to 200 s a supply |
+| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v` | 179 s at 3.0 V, 175 s at 3.3 V |
 | `sparam` | core only from 10 MHz, four ports as its only terminations, SelA at rest and at V2 | `k_min`, `delta_max`, `f_k_min_*`, `f_stable_down_to_*` | not recorded |
 | `turnon` | adaptive bias cell, divider and cell A, 0.1 dB/ns ramp | `pin_dbm` | not recorded |
 | `quiescent` | whole PA, supply ramp, no drive, 1.5 us | `pdc_mw`, `settle_pct` and each block's current | not recorded |
-| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 111 s |
-| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 34 s |
-| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | MODEL_CPU_TT |
+| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 134 s |
+| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 40 s |
+| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | 333 s |
 
 CPU times are the benches' own `cpu_s` figures in the extracted run above, on an 8-core machine
-with every corner running at once, so they include contention. That run of
-`signoff/huerta_pa.toml` took 13.5 minutes of wall time and 59 minutes of user CPU, so on 2 cores
-it would take about 30 minutes. This is an estimate, not a run.
+with every corner running at once, so they include contention. In that run of `.ci/run`, from a
+clean clone on this 8-core machine, the spec check of `signoff/huerta_pa.toml` took 871 s and
+its faults check 629 s (the model bench at five corners on the patched copy, and the function
+bench), and the whole of CI took 31.5 minutes of wall time and 159 minutes of user CPU. On 2
+cores it would take about 80 minutes; that is an estimate, not a run. The specification aims CI at
+30 minutes; this run took 1.5 minutes longer.
 
 ## Layout of the repository
 
