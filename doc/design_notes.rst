@@ -298,9 +298,9 @@ the model was brought up. The final figures at every corner are in doc/datasheet
 - **Single-row tables.** The AC runs at one frequency append one-row tables, which the reader
   first refused as too short. ``wrdata.read_blocks`` now accepts one row a block, while
   ``wrdata.read`` still asks for two.
-- **SelA's attack is two lags, the model has one.** In the model bench's step (CI's run), SelA
-  dips for 1 ns as the burst starts, rises to about 85 to 90 % of its travel within 3 ns, and
-  creeps over the last 10 % for another 30 ns. The model's single attack lag is fitted from the
+- **SelA's attack is two lags, the model has one.** In the model bench's step of CI's run, read
+  at tt and ss_hot, SelA dips for 1 ns as the burst starts, rises to 79 % (tt) and 89 %
+  (ss_hot) of its travel within 3 ns, and creeps over the rest for another 30 ns. The model's single attack lag is fitted from the
   10 and 90 % crossings, so it reads 3.1 to 5.1 ns at four corners and 0.38 ns at ss_hot, where
   the fast stage alone reaches 90 %. The release bench's ``release_attack`` row reads 2.9 ns
   at ss_hot against 8.5 to 13.1 ns elsewhere for the same reason. On the multicarrier record
