@@ -35,8 +35,12 @@ def open_circuit_amplitude(pin_dbm, ohms=SOURCE_OHMS):
 
 
 def staircase(levels_dbm, dwell, ramp, start=0.0):
-    """PWL points (time, EMF amplitude); level k is held from start + k dwell to start + (k+1) dwell."""
-    amplitudes = [open_circuit_amplitude(level) for level in levels_dbm]
+    """PWL points (time, EMF amplitude) of available powers in dBm."""
+    return amplitude_staircase([open_circuit_amplitude(level) for level in levels_dbm], dwell, ramp, start)
+
+
+def amplitude_staircase(amplitudes, dwell, ramp, start=0.0):
+    """PWL points (time, amplitude); level k is held from start + k dwell to start + (k+1) dwell."""
     points = [(start, 0.0), (start + ramp, amplitudes[0])]
     for index, amplitude in enumerate(amplitudes):
         end = start + (index + 1) * dwell

@@ -70,8 +70,9 @@ def merge(text, copies=None):
                 raise MergeError(f"{words[0]}: unexpected word {word!r}")
             key, value = word.split("=", 1)
             values[key.lower()] = value
-        if "w" not in values:
-            raise MergeError(f"{words[0]}: no w")
+        for key in ("w", "l"):
+            if key not in values:
+                raise MergeError(f"{words[0]}: no {key}")
         if values.get("ng", "1") not in ("1", "1.0"):
             raise MergeError(f"{words[0]}: already has ng={values['ng']}")
         key = mos_key(words)

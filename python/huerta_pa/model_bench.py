@@ -10,8 +10,8 @@ import numpy as np
 
 from . import compression, hierarchy, model, multicarrier, release, spectrum, wrdata
 from .benches import (FREQUENCY, MEASURE_CYCLES, PERIOD, RAMP_CYCLES, _child_cpu, _compose, _netlist_text,
-                      _run_ngspice, figure, level_powers, level_windows, open_circuit_amplitude, project_root,
-                      pwl_line, staircase, window_mean)
+                      _run_ngspice, amplitude_staircase, figure, level_powers, level_windows,
+                      open_circuit_amplitude, project_root, pwl_line, staircase, window_mean)
 
 TOP_FREQUENCY = model.HARMONICS * FREQUENCY
 POWER_CELLS = ("pa_cell_b", "pa_cell_a")
@@ -57,6 +57,16 @@ def sweep_text(values):
     return " ".join(f"{value:g}" for value in values)
 
 
+def simulate(folder, deck_name, extra, outputs):
+    """Compose and run one deck in folder, with its output files removed first; their paths."""
+    deck = _compose(folder, deck_name, extra)
+    paths = [Path(folder) / name for name in outputs]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    _run_ngspice(deck, deck.with_suffix(".log"))
+    return paths
+
+
 # NETWORK
 
 def network_subcircuit(top_text):
@@ -82,18 +92,14 @@ def network_subcircuit(top_text):
     return text[:start] + ".subckt huerta_pa_network " + text[start + len(head):end] + " " + " ".join(ports) + text[end:]
 
 
-def run_network(folder):
-    top = (project_root() / "spice" / "huerta_pa.spice").read_text()
+def run_network(folder, network_text):
     taps = ("vpol", "vg2", "sela", "vb0", "v2", "v1")
-    extra = network_subcircuit(top) + "\n.control\n"
+    extra = network_text + "\n.control\n"
     extra += f"set harmonics = {model.HARMONICS}\nset top_frequency = {TOP_FREQUENCY:.6e}\n"
     extra += f"set bias_nodes = ( {' '.join(f'v(xnetwork.{tap})' for tap in taps)} )\n.endc\n"
-    deck = _compose(folder, "model_network.sp", extra)
-    for name in ("model_bias.txt", "model_network.txt"):
-        (folder / name).unlink(missing_ok=True)
-    _run_ngspice(deck, folder / "model_network.log")
+    bias_path, network_path = simulate(folder, "model_network.sp", extra, ("model_bias.txt", "model_network.txt"))
 
-    bias = wrdata.read_blocks(folder / "model_bias.txt")
+    bias = wrdata.read_blocks(bias_path)
     if len(bias) != 1:
         raise ValueError("model_bias.txt: expected one operating point")
     taps = {tap: float(bias[0][f"v(xnetwork.{tap})"][0]) for tap in taps}
@@ -101,7 +107,7 @@ def run_network(folder):
     taps["gate"] = float(bias[0]["v(gate_p)"][0])
     taps["supply_a"] = -float(bias[0]["i(vdd)"][0])
 
-    blocks = wrdata.read_blocks(folder / "model_network.txt")
+    blocks = wrdata.read_blocks(network_path)
     if len(blocks) != 6 or any(block["frequency"].size != model.HARMONICS for block in blocks[:5]):
         raise ValueError("model_network.txt: expected five harmonic runs and one low-frequency run")
     source, gate_odd, gate_even, drain_odd, drain_even, low = blocks
@@ -149,10 +155,7 @@ def run_tables(folder, vdd, vg2):
     extra = ".control\n"
     extra += f"set cascode_levels = ( {sweep_text(levels)} )\n"
     extra += f'set drain_sweep = "{sweep_text(DRAIN_SWEEP)}"\nset gate_sweep = "{sweep_text(GATE_SWEEP)}"\n.endc\n'
-    deck = _compose(folder, "model_cells.sp", extra)
-    (folder / "model_cells.txt").unlink(missing_ok=True)
-    _run_ngspice(deck, folder / "model_cells.log")
-    blocks = wrdata.read_blocks(folder / "model_cells.txt")
+    blocks = wrdata.read_blocks(*simulate(folder, "model_cells.sp", extra, ("model_cells.txt",)))
     drain = np.arange(DRAIN_SWEEP[0], DRAIN_SWEEP[1] + DRAIN_SWEEP[2] / 2, DRAIN_SWEEP[2])
     gate = np.arange(GATE_SWEEP[0], GATE_SWEEP[1] + GATE_SWEEP[2] / 2, GATE_SWEEP[2])
     if len(blocks) != len(levels):
@@ -180,10 +183,7 @@ def run_knee_check(folder, vdd, vg2, vpol):
     extra += f'set gate_sweep = "{gate[0]:.6g} {gate[-1] + KNEE_GATE_STEP_V / 2:.6g} {KNEE_GATE_STEP_V:g}"\n.endc\n'
     knee = folder / "knee"
     knee.mkdir(exist_ok=True)
-    deck = _compose(knee, "model_cells.sp", extra)
-    (knee / "model_cells.txt").unlink(missing_ok=True)
-    _run_ngspice(deck, knee / "model_cells.log")
-    block = wrdata.read_blocks(knee / "model_cells.txt")
+    block = wrdata.read_blocks(*simulate(knee, "model_cells.sp", extra, ("model_cells.txt",)))
     if len(block) != 1 or block[0]["i(vsense_b)"].size != gate.size:
         raise ValueError("knee/model_cells.txt: the sweep is not the one asked")
     return gate, block[0]["i(vsense_b)"]
@@ -199,25 +199,17 @@ def run_gates(folder, bias, nodes, sela_levels, network_text):
     extra = params + ".control\n"
     extra += f"set harmonics = {model.HARMONICS}\nset top_frequency = {TOP_FREQUENCY:.6e}\n"
     extra += f"set cascode_nodes = ( {cascode_nodes} )\nset gate_nodes = ( {gate_nodes} )\n.endc\n"
-    deck = _compose(folder, "model_gates.sp", extra)
-    for name in ("model_drain_ac.txt", "model_gate_ac.txt"):
-        (folder / name).unlink(missing_ok=True)
-    _run_ngspice(deck, folder / "model_gates.log")
+    small = simulate(folder, "model_gates.sp", extra, ("model_drain_ac.txt", "model_gate_ac.txt"))
 
     amplitudes = GATE_AMPLITUDES_V
     dwell = GATE_DWELL_CYCLES * PERIOD
-    points = [(0.0, 0.0)]
-    for index, amplitude in enumerate(amplitudes):
-        points += [(index * dwell + RAMP_CYCLES * PERIOD, amplitude), ((index + 1) * dwell, amplitude)]
+    points = amplitude_staircase(amplitudes, dwell, RAMP_CYCLES * PERIOD)
     stop = len(amplitudes) * dwell
     extra = network_text + "\n" + params + pwl_line("venvelope", points) + ".control\n"
     extra += f"set gate_nodes = ( {gate_nodes} )\n"
     extra += f"set sela_levels = ( {sweep_text(sela_levels)} )\nset tstop = {stop + PERIOD:.6e}\n.endc\n"
-    deck = _compose(folder, "model_admittance.sp", extra)
-    (folder / "model_admittance.txt").unlink(missing_ok=True)
-    _run_ngspice(deck, folder / "model_admittance.log")
-    return (wrdata.read_blocks(folder / "model_drain_ac.txt"), wrdata.read_blocks(folder / "model_gate_ac.txt"),
-            wrdata.read_blocks(folder / "model_admittance.txt"), amplitudes, dwell)
+    loaded = simulate(folder, "model_admittance.sp", extra, ("model_admittance.txt",))
+    return (*[wrdata.read_blocks(path) for path in small + loaded], amplitudes, dwell)
 
 
 def gate_tables(blocks, amplitudes, dwell, nodes, sela_levels, vpol):
@@ -276,15 +268,12 @@ def run_sela(folder):
     dwell = SELA_DWELL_NS * 1e-9
     ramp = RAMP_CYCLES * PERIOD
     points = release.burst(SELA_STEP_EMF_V, rest, step_end, ramp)
-    for index, amplitude in enumerate(SELA_LEVELS_EMF_V):
-        points += [(release_end + index * dwell, points[-1][1]), (release_end + index * dwell + ramp, amplitude)]
+    points += amplitude_staircase(SELA_LEVELS_EMF_V, dwell, ramp, release_end)
     stop = release_end + len(SELA_LEVELS_EMF_V) * dwell
     saves = "v(sela) v(inp) v(envelope)"
     extra = pwl_line("venvelope", points)
     extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
-    deck = _compose(folder, "release.sp", extra)
-    _run_ngspice(deck, folder / "release.log")
-    data = wrdata.read(folder / "release.txt")
+    data = wrdata.read(*simulate(folder, "release.sp", extra, ("release.txt",)))
     time_s, sela = data["time"], data["v(sela)"]
 
     # ATTACK AND RELEASE
@@ -320,10 +309,7 @@ def run_sela(folder):
 # NOISE
 
 def run_noise(folder):
-    deck = _compose(folder, "model_noise.sp", "")
-    (folder / "model_noise.txt").unlink(missing_ok=True)
-    _run_ngspice(deck, folder / "model_noise.log")
-    data = wrdata.read_blocks(folder / "model_noise.txt")
+    data = wrdata.read_blocks(*simulate(folder, "model_noise.sp", "", ("model_noise.txt",)))
     density = float(np.real(data[0]["onoise_spectrum"][0]))
     if not density > 0:
         raise ValueError(f"model_noise.txt: output noise {density:g} V/rtHz")
@@ -339,9 +325,7 @@ def run_transistors(folder, vdd):
     saves = "v(ant) i(vdd) v(envelope) v(xpa.inp) v(xpa.inn) v(xpa.sela)"
     extra = pwl_line("venvelope", points)
     extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
-    deck = _compose(folder, "compression.sp", extra)
-    _run_ngspice(deck, folder / "compression.log")
-    data = wrdata.read(folder / "compression.txt")
+    data = wrdata.read(*simulate(folder, "compression.sp", extra, ("compression.txt",)))
     for level, window in zip(LEVELS_DBM, level_windows(len(LEVELS_DBM), dwell)):
         drive = window_mean(data, "v(envelope)", *window)
         if not math.isclose(drive, open_circuit_amplitude(level), rel_tol=1e-3):
@@ -362,7 +346,8 @@ def run_transistors(folder, vdd):
 # MODEL
 
 def build(folder, vdd):
-    network, bias = run_network(folder)
+    network_text = network_subcircuit((project_root() / "spice" / "huerta_pa.spice").read_text())
+    network, bias = run_network(folder, network_text)
     levels, gate, drain, currents = run_tables(folder, vdd, bias["vg2"])
 
     cells = hierarchy.read_subcircuits(_netlist_text())
@@ -372,7 +357,6 @@ def build(folder, vdd):
                         "drain_a"),
     }
     sela_levels = list(np.linspace(bias["vb0"], bias["v2"], SELA_STEPS))
-    network_text = network_subcircuit((project_root() / "spice" / "huerta_pa.spice").read_text())
     drain_ac, gate_ac, gates, amplitudes, dwell = run_gates(folder, bias, nodes, sela_levels, network_text)
     if len(drain_ac) != 2 or len(gate_ac) != 1:
         raise ValueError("model_drain_ac.txt or model_gate_ac.txt: unexpected number of runs")
