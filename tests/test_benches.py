@@ -259,3 +259,109 @@ def test_stack_sum_takes_the_worst_pair_in_either_order(first, second):
              (hierarchy.Mos("x.c2", "d2", "b", "m2"), hierarchy.Mos("x.i2", "m2", "g2", "0"))]
     # drain peak 3 + 3 against gate trough 0.8 - 0.5
     assert benches.stack_sum(data, pairs, 0, 1e-9) == pytest.approx(3.0 + 3.0 - 0.3, abs=2e-3)
+
+
+# SETTLED LEVELS
+
+
+def test_level_spans_follow_each_dwell():
+    spans = benches.level_spans(3, [1e-9, 4e-9, 2e-9])
+    assert spans == [pytest.approx((0.0, 1e-9)), pytest.approx((1e-9, 5e-9)), pytest.approx((5e-9, 7e-9))]
+    windows = benches.level_windows(3, [1e-8, 4e-8, 2e-8])
+    assert [stop for _, stop in windows] == pytest.approx([1e-8, 5e-8, 7e-8])
+
+
+def test_dwells_refuse_a_wrong_count_or_a_zero():
+    with pytest.raises(ValueError):
+        benches.dwells(3, [1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        benches.dwells(2, [1e-9, 0.0])
+
+
+def ramped_sela(dwell_list, slope_v_per_s, moving_level):
+    """SelA flat at 0.6 V except a ramp over one level, with RF ripple on top."""
+    period = benches.PERIOD
+    spans = benches.level_spans(len(dwell_list), dwell_list)
+    time = np.arange(0, spans[-1][1] + period, period / 64)
+    sela = np.full_like(time, 0.6)
+    start, end = spans[moving_level]
+    inside = (time >= start) & (time < end)
+    sela[inside] += slope_v_per_s * (time[inside] - start)
+    sela += 0.01 * np.sin(2 * np.pi * benches.FREQUENCY * time)
+    return {"time": time, "v(xpa.sela)": sela}
+
+
+def test_window_drift_reads_the_moving_level_only():
+    dwell = [40 * benches.PERIOD] * 3
+    # 1 mV a period: the window's first and last cycles are 7 periods apart
+    data = ramped_sela(dwell, 1e-3 / benches.PERIOD, moving_level=1)
+    drift = benches.window_drift(data, "v(xpa.sela)", benches.level_windows(3, dwell))
+    # the last cycle meets the next level's step in its final sample
+    assert drift[1] == pytest.approx(7e-3, rel=0.06)
+    assert drift[0] < 1e-5 and drift[2] < 1e-5
+
+
+def test_settled_run_holds_only_the_drifting_level_longer():
+    calls = []
+
+    def simulate(held):
+        calls.append(list(held))
+        # the level settles once held four times the base dwell
+        slope = 0.0 if held[1] > 100 * benches.PERIOD else 1e-3 / benches.PERIOD
+        return ramped_sela(held, slope, moving_level=1)
+
+    base = 40 * benches.PERIOD
+    data, held, drift, runs = benches.settled_run(simulate, 3, base)
+    assert runs == 2
+    assert held == pytest.approx([base, benches.SETTLE_STRETCH * base, base])
+    assert np.all(drift < 1e-3 * benches.SETTLE_MV)
+
+
+def test_settled_run_fails_when_a_level_never_settles():
+    def simulate(held):
+        return ramped_sela(held, 1e-3 / benches.PERIOD, moving_level=2)
+
+    with pytest.raises(ValueError, match="still drifts"):
+        benches.settled_run(simulate, 3, 40 * benches.PERIOD)
+
+
+# BIAS TAPS
+
+
+def tap_data(v2, vb0, sela, dwell):
+    period = benches.PERIOD
+    time = np.arange(0, len(v2) * dwell + period, period / 16)
+    level = np.minimum((time // dwell).astype(int), len(v2) - 1)
+    return {"time": time, "v(xpa.v2)": np.array(v2)[level], "v(xpa.vb0)": np.array(vb0)[level],
+            "v(xpa.sela)": np.array(sela)[level]}
+
+
+def test_taps_share_and_droop_against_rest():
+    dwell = 20 * benches.PERIOD
+    data = tap_data([1.0, 0.98, 0.90], [0.6, 0.61, 0.63], [0.6, 0.8, 0.9], dwell)
+    taps = benches.tap_levels(data, benches.level_windows(3, dwell))
+    # shares against rest V2 1.0 and rest VB0 0.6, not the sagging values
+    assert taps.share == pytest.approx([0.0, 0.5, 0.75], abs=0.01)
+    assert taps.droop(1) == pytest.approx((2.0, 100 * 0.01 / 0.6), rel=0.05)
+    assert taps.droop(2) == pytest.approx((10.0, 5.0), rel=0.05)
+
+
+def test_taps_refuse_v2_under_vb0():
+    dwell = 20 * benches.PERIOD
+    data = tap_data([0.6, 0.6], [0.7, 0.7], [0.6, 0.6], dwell)
+    with pytest.raises(ValueError, match="not above"):
+        benches.tap_levels(data, benches.level_windows(2, dwell))
+
+
+def test_settled_run_drops_the_levels_that_are_not_needed():
+    lengths = []
+
+    def simulate(held):
+        lengths.append(len(held))
+        slope = 0.0 if held[1] > 100 * benches.PERIOD else 1e-3 / benches.PERIOD
+        return ramped_sela(held, slope, moving_level=1)
+
+    base = 40 * benches.PERIOD
+    _, held, drift, runs = benches.settled_run(simulate, 5, base, needed=lambda data, held: 3)
+    assert lengths == [5, 3]
+    assert len(held) == 3 and len(drift) == 3 and runs == 2

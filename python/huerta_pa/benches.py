@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,11 +19,20 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 PROJECT_SPICE = ("spice/huerta_pa.spice", "spice/passives.spice", "spice/antenna_switch.spice")
 
-# Compression staircase: coarse far below compression, 0.5 dB near it. The top level must sit
-# 3 dB past the input 1 dB point at every corner, or analyse() fails.
-STAIRCASE_DBM = [-10.0, -7.0, -4.0, -1.0, 1.0, 3.0] + [4.0 + 0.5 * step for step in range(23)]
-DWELL_CYCLES = 36
+# Compression staircase: coarse far below compression, 0.5 dB from cell A's turn-on through the
+# 1 dB point, 1 dB past it. The top level must sit 3 dB past the input 1 dB point at every
+# corner, or analyse() fails.
+STAIRCASE_DBM = ([-10.0, -5.0, 0.0, 2.0, 3.5] + [4.5 + 0.5 * step for step in range(13)]
+                 + [11.5, 12.5, 13.5, 14.5, 15.5])
+DWELL_CYCLES = 30
 MEASURE_CYCLES = 8
+
+# A level counts as settled once SelA moves by less than this over its measurement window. A level
+# that still drifts is held SETTLE_STRETCH times longer in the next run, at most SETTLE_RUNS runs.
+SETTLE_MV = 2.0
+SETTLE_STRETCH = 4
+SETTLE_RUNS = 3
+PAST_STRESS_LEVELS = 1  # levels kept past IP1dB + 3 dB when a staircase is run again
 RAMP_CYCLES = 2
 PACKET_IDLE_NS = 150.0
 PACKET_CYCLES = 40
@@ -34,16 +44,35 @@ def open_circuit_amplitude(pin_dbm, ohms=SOURCE_OHMS):
     return math.sqrt(8 * ohms * spectrum.watts(pin_dbm))
 
 
+def dwells(count, dwell):
+    """Dwell of each of count levels: one figure for all, or one a level."""
+    if np.ndim(dwell) == 0:
+        return [float(dwell)] * count
+    found = [float(value) for value in dwell]
+    if len(found) != count:
+        raise ValueError(f"{len(found)} dwells for {count} levels")
+    if any(not value > 0 for value in found):
+        raise ValueError("every dwell must be positive")
+    return found
+
+
+def level_spans(count, dwell, start=0.0):
+    """(start, end) of each level of a staircase."""
+    ends = start + np.cumsum(dwells(count, dwell))
+    return [(float(end - length), float(end)) for end, length in zip(ends, dwells(count, dwell))]
+
+
 def staircase(levels_dbm, dwell, ramp, start=0.0):
     """PWL points (time, EMF amplitude) of available powers in dBm."""
     return amplitude_staircase([open_circuit_amplitude(level) for level in levels_dbm], dwell, ramp, start)
 
 
 def amplitude_staircase(amplitudes, dwell, ramp, start=0.0):
-    """PWL points (time, amplitude); level k is held from start + k dwell to start + (k+1) dwell."""
+    """PWL points (time, amplitude); level k is held to the end of its own dwell."""
     points = [(start, 0.0), (start + ramp, amplitudes[0])]
+    spans = level_spans(len(amplitudes), dwell, start)
     for index, amplitude in enumerate(amplitudes):
-        end = start + (index + 1) * dwell
+        end = spans[index][1]
         points.append((end, amplitude))
         if index + 1 < len(amplitudes):
             points.append((end + ramp, amplitudes[index + 1]))
@@ -61,7 +90,41 @@ def figure(name, value):
 
 def level_windows(count, dwell):
     """Measurement window (start, stop) at the end of each level."""
-    return [((k + 1) * dwell - MEASURE_CYCLES * PERIOD, (k + 1) * dwell) for k in range(count)]
+    return [(end - MEASURE_CYCLES * PERIOD, end) for _, end in level_spans(count, dwell)]
+
+
+def window_drift(data, name, windows):
+    """Change of a node over each window, its first RF cycle against its last."""
+    drift = []
+    for start, stop in windows:
+        first = window_mean(data, name, start, start + PERIOD)
+        last = window_mean(data, name, stop - PERIOD, stop)
+        drift.append(abs(last - first))
+    return np.array(drift)
+
+
+def settled_run(simulate, count, dwell, node="v(xpa.sela)", limit_mv=SETTLE_MV, needed=None):
+    """Runs simulate(dwells) until node drifts under limit_mv at every level.
+
+    Levels that still drift are held longer in the next run. needed(data, dwells), if given,
+    returns how many levels a further run must keep; the transient is causal, so the levels
+    that it drops leave the others unchanged. Returns the data, the dwells of the levels run,
+    each level's drift in volts and the count of runs, or fails after SETTLE_RUNS runs.
+    """
+    held = dwells(count, dwell)
+    for run in range(1, SETTLE_RUNS + 1):
+        data = simulate(held)
+        drift = window_drift(data, node, level_windows(len(held), held))
+        moving = drift >= 1e-3 * limit_mv
+        if not np.any(moving):
+            return data, held, drift, run
+        if needed is not None:
+            keep = max(1, min(len(held), int(needed(data, held))))
+            held, moving = held[:keep], moving[:keep]
+        held = [length * SETTLE_STRETCH if flag else length for length, flag in zip(held, moving)]
+    worst = int(np.argmax(drift))
+    raise ValueError(f"{node} still drifts {1e3 * drift[worst]:.2f} mV at level {worst} after "
+                     f"{SETTLE_RUNS} runs")
 
 
 def level_powers(data, levels, dwell, vdd):
@@ -174,6 +237,43 @@ def function_post(folder):
     figure("sela_high_share", (sela_high - vb0) / span)
 
 
+# BIAS TAPS
+
+@dataclass(frozen=True)
+class Taps:
+    sela: np.ndarray
+    v2: np.ndarray
+    vb0: np.ndarray
+
+    @property
+    def v2_rest(self):
+        return float(self.v2[0])
+
+    @property
+    def vb0_rest(self):
+        return float(self.vb0[0])
+
+    @property
+    def share(self):
+        """SelA's travel from rest VB0 toward rest V2; the first level is the rest."""
+        return (self.sela - self.vb0_rest) / (self.v2_rest - self.vb0_rest)
+
+    def droop(self, last):
+        """Largest departure of V2 and of VB0 from rest, in percent, up to and including level last."""
+        v2 = np.max(np.abs(self.v2[:last + 1] - self.v2_rest)) / self.v2_rest
+        vb0 = np.max(np.abs(self.vb0[:last + 1] - self.vb0_rest)) / self.vb0_rest
+        return 100 * float(v2), 100 * float(vb0)
+
+
+def tap_levels(data, windows):
+    """SelA, V2 and VB0 averaged over each window; the first window must be the rest level."""
+    means = {name: np.array([window_mean(data, f"v(xpa.{name})", *window) for window in windows])
+             for name in ("sela", "v2", "vb0")}
+    if means["v2"][0] - means["vb0"][0] <= 0.05:
+        raise ValueError(f"rest V2 ({means['v2'][0]:.3f} V) is not above rest VB0 ({means['vb0'][0]:.3f} V)")
+    return Taps(**means)
+
+
 # COMPRESSION
 
 def project_root():
@@ -218,7 +318,7 @@ def _run_ngspice(deck_path, log_path):
         raise RuntimeError(f"ngspice failed on {deck_path.name}, see {log_path}")
 
 
-def _compose(folder, deck_name, extra):
+def _compose(folder, deck_name, extra, out_name=None):
     """Header, cells, project SPICE and the bench deck, with the run's own include."""
     folder = Path(folder)
     root = project_root()
@@ -229,7 +329,7 @@ def _compose(folder, deck_name, extra):
     text += [f".include {root / name}" for name in PROJECT_SPICE]
     text.append(extra)
     text.append(rest)
-    path = folder / deck_name
+    path = folder / (out_name or deck_name)
     path.write_text("\n".join(text))
     return path
 
@@ -242,41 +342,55 @@ def compression_command():
     inputs = stacks["b"][0] + stacks["a"][0]
     cascodes = stacks["b"][1] + stacks["a"][1]
     cell_b_currents = [device.current for device in stacks["b"][0]]
-    nodes = set(hierarchy.saved_nodes(devices)) - {"xpa.sela"}
-    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)"] + cell_b_currents
+    nodes = set(hierarchy.saved_nodes(devices)) - {"xpa.sela", "xpa.v2", "xpa.vb0"}
+    saves = " ".join(["v(ant)", "i(vdd)", "v(xpa.sela)", "v(xpa.v2)", "v(xpa.vb0)"] + cell_b_currents
                      + [hierarchy.voltage(node) for node in sorted(nodes)])
     pairs = [(cascode, next(device for device in inputs if device.drain == cascode.source))
              for cascode in cascodes]
-    dwell = DWELL_CYCLES * PERIOD
     ramp = RAMP_CYCLES * PERIOD
     started = time.process_time()
 
     # STAIRCASE
-    points = staircase(STAIRCASE_DBM, dwell, ramp)
-    stop = len(STAIRCASE_DBM) * dwell
-    extra = pwl_line("venvelope", points)
-    extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
-    deck = _compose(folder, "compression.sp", extra)
-    _run_ngspice(deck, folder / "compression.log")
-    data = wrdata.read(folder / "compression.txt")
-    pout, pdc = level_powers(data, STAIRCASE_DBM, dwell, vdd)
+    def simulate(held):
+        points = staircase(STAIRCASE_DBM[:len(held)], held, ramp)
+        extra = pwl_line("venvelope", points)
+        extra += (f".control\nset tstop={sum(held) + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n"
+                  f".save {saves}\n")
+        deck = _compose(folder, "compression.sp", extra)
+        _run_ngspice(deck, folder / "compression.log")
+        return wrdata.read(folder / "compression.txt")
+
+    def needed(data, held):
+        levels = STAIRCASE_DBM[:len(held)]
+        try:
+            first = compression.analyse(np.array(levels), *level_powers(data, levels, held, vdd),
+                                        np.zeros(len(levels)), np.zeros(len(levels)))
+        except ValueError:
+            return len(held)
+        return first.stress_level + 1 + PAST_STRESS_LEVELS
+
+    data, dwell, drift, runs = settled_run(simulate, len(STAIRCASE_DBM), DWELL_CYCLES * PERIOD,
+                                           needed=needed)
+    levels = STAIRCASE_DBM[:len(dwell)]
+    count = len(levels)
+    spans = level_spans(count, dwell)
+    pout, pdc = level_powers(data, levels, dwell, vdd)
     stress, power_devices, stack = [], [], []
-    for index in range(len(STAIRCASE_DBM)):
-        start = index * dwell
-        stress.append(device_stress(data, devices, start, (index + 1) * dwell))
-        power_devices.append((device_stress(data, cascodes, start, (index + 1) * dwell)[0],
-                              device_stress(data, inputs, start, (index + 1) * dwell)[1]))
-        stack.append(stack_sum(data, pairs, start, (index + 1) * dwell))
-    cell_b_ma = cell_current_ma(data, stacks["b"][0], *level_windows(1, dwell)[0])
+    for start, end in spans:
+        stress.append(device_stress(data, devices, start, end))
+        power_devices.append((device_stress(data, cascodes, start, end)[0],
+                              device_stress(data, inputs, start, end)[1]))
+        stack.append(stack_sum(data, pairs, start, end))
+    windows = level_windows(count, dwell)
+    cell_b_ma = cell_current_ma(data, stacks["b"][0], *windows[0])
     vds = np.array([item[0] for item in stress])
     vgd = np.array([item[1] for item in stress])
-    result = compression.analyse(np.array(STAIRCASE_DBM), pout, pdc, vds, vgd)
-    windows = level_windows(len(STAIRCASE_DBM), dwell)
-    sela = np.array([window_mean(data, "v(xpa.sela)", *window) for window in windows])
-    vb0 = np.array([window_mean(data, "v(xpa.vb0)", *window) for window in windows])
-    v2 = np.array([window_mean(data, "v(xpa.v2)", *window) for window in windows])
-    share = (sela - vb0) / (v2 - vb0)
-    sela_share_ip1db = float(np.interp(result.ip1db_dbm, STAIRCASE_DBM, share))
+    result = compression.analyse(np.array(levels), pout, pdc, vds, vgd)
+    taps = tap_levels(data, windows)
+    share = taps.share
+    sela = taps.sela
+    sela_share_ip1db = float(np.interp(result.ip1db_dbm, levels, share))
+    v2_droop, vb0_droop = taps.droop(result.stress_level)
     follow = {}
     start, _ = windows[result.stress_level]
     drain = abs(spectrum.tone_phasor(data["time"], data["v(xpa.outp)"], FREQUENCY, start, MEASURE_CYCLES))
@@ -325,6 +439,13 @@ def compression_command():
     figure("stress_level_dbm", STAIRCASE_DBM[level])
     figure("cell_b_ma", cell_b_ma)
     figure("sela_share_ip1db", sela_share_ip1db)
+    figure("v2_rest_v", taps.v2_rest)
+    figure("vb0_rest_v", taps.vb0_rest)
+    figure("v2_droop_pct", v2_droop)
+    figure("vb0_droop_pct", vb0_droop)
+    figure("tap_droop_pct", max(v2_droop, vb0_droop))
+    figure("sela_drift_mv", 1e3 * float(np.max(drift)))
+    figure("settle_runs", runs)
     figure("follow_b", follow["b"])
     figure("follow_a", follow["a"])
     figure("cpu_s", time.process_time() - started + _child_cpu())
@@ -334,15 +455,18 @@ def compression_command():
     worst = max(range(level + 1), key=lambda k: stress[k][1])
     print(f"worst |Vgd| {stress[worst][1]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][3]}; "
           f"packet start {packet_vgd:.3f} V in {packet_vgd_device}")
-    pae = 100 * (spectrum.watts(pout) - spectrum.watts(np.array(STAIRCASE_DBM))) / pdc
-    rows = ["pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct,sela_v,sela_share,vds_v,vgd_v"]
+    pae = 100 * (spectrum.watts(pout) - spectrum.watts(np.array(levels))) / pdc
+    rows = ["pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct,sela_v,sela_share,v2_v,vb0_v,sela_drift_mv,dwell_cycles,vds_v,vgd_v"]
     rows += [f"{pin},{pout[k]:.4f},{pout[k] - pin:.4f},{1e3 * pdc[k]:.3f},{pae[k]:.3f},{sela[k]:.4f},"
-             f"{share[k]:.4f},{vds[k]:.4f},{vgd[k]:.4f}"
-             for k, pin in enumerate(STAIRCASE_DBM)]
+             f"{share[k]:.4f},{taps.v2[k]:.4f},{taps.vb0[k]:.4f},{1e3 * drift[k]:.3f},{dwell[k] / PERIOD:.0f},"
+             f"{vds[k]:.4f},{vgd[k]:.4f}"
+             for k, pin in enumerate(levels)]
     (folder / "levels.csv").write_text("\n".join(rows) + "\n")
-    for index, pin in enumerate(STAIRCASE_DBM):
+    for index, pin in enumerate(levels):
         print(f"level {pin:+6.1f} dBm  pout {pout[index]:+7.2f} dBm  gain {pout[index] - pin:6.2f} dB  "
-              f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V ({share[index]:.2f})  vds {vds[index]:.2f}  vgd {vgd[index]:.2f}")
+              f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V ({share[index]:.2f})  "
+              f"v2 {taps.v2[index]:.3f}  vb0 {taps.vb0[index]:.3f}  drift {1e3 * drift[index]:.2f} mV  "
+              f"{dwell[index] / PERIOD:.0f} cycles  vds {vds[index]:.2f}  vgd {vgd[index]:.2f}")
 
 
 def _child_cpu():
@@ -426,36 +550,63 @@ def sparam_post(folder):
 
 BACKOFF_LEVELS_DBM = [-10.0, -6.0, -3.0, 0.0, 2.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0]
 BACKOFF_DWELL_CYCLES = 30
+BACKOFF_DB = 6.0
+
+# Cell A's states, set on M2's gate G2. Forced on ties G2 to VSS, as the high-gain input does in
+# the product; held off ties it to V2, a bench condition.
+BACKOFF_TIES = {
+    "adaptive": "",
+    "forced": "rtie xpa.xadaptive.g2 0 1\n",
+    "held": "rtie xpa.xadaptive.g2 xpa.v2 1\n",
+}
 
 
 def backoff_command():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.process_time()
-    dwell = BACKOFF_DWELL_CYCLES * PERIOD
-    points = staircase(BACKOFF_LEVELS_DBM, dwell, RAMP_CYCLES * PERIOD)
-    stop = len(BACKOFF_LEVELS_DBM) * dwell
-    extra = pwl_line("venvelope", points)
-    extra += f".control\nset tstop={stop + PERIOD:.6e}\n.endc\n.save v(ant) i(vdd)\n"
-    deck = _compose(folder, "backoff.sp", extra)
-    _run_ngspice(deck, folder / "backoff.log")
     levels = np.array(BACKOFF_LEVELS_DBM)
-    curves = {}
-    for state in ("adaptive", "forced"):
-        data = wrdata.read(folder / f"backoff_{state}.txt")
+    count = levels.size
+    saves = "v(ant) i(vdd) v(xpa.sela) v(xpa.v2) v(xpa.vb0)"
+    curves, worst_drift = {}, 0.0
+    for state, tie in BACKOFF_TIES.items():
+        def simulate(held):
+            points = staircase(BACKOFF_LEVELS_DBM, held, RAMP_CYCLES * PERIOD)
+            extra = pwl_line("venvelope", points) + tie
+            extra += (f".control\nset tstop={sum(held) + PERIOD:.6e}\nset saved = ( {saves} )\n"
+                      f"set output = backoff_{state}.txt\n.endc\n.save {saves}\n")
+            deck = _compose(folder, "backoff.sp", extra, f"backoff_{state}.sp")
+            _run_ngspice(deck, folder / f"backoff_{state}.log")
+            return wrdata.read(folder / f"backoff_{state}.txt")
+
+        data, dwell, drift, runs = settled_run(simulate, count, BACKOFF_DWELL_CYCLES * PERIOD)
+        worst_drift = max(worst_drift, float(np.max(drift)))
         pout, pdc = level_powers(data, BACKOFF_LEVELS_DBM, dwell, vdd)
+        taps = tap_levels(data, level_windows(count, dwell))
         pae = 100 * (spectrum.watts(pout) - spectrum.watts(levels)) / pdc
-        curves[state] = (pout, pae, compression.analyse(levels, pout, pdc))
-    target = curves["adaptive"][2].ocp1db_dbm - 6.0
-    pae = {}
-    for state, (pout, efficiency, _) in curves.items():
+        curves[state] = (pout, pae, pdc / vdd, taps.share, compression.analyse(levels, pout, pdc))
+        figure(f"settle_runs_{state}", runs)
+
+    target = curves["adaptive"][4].ocp1db_dbm - BACKOFF_DB
+    at_target = {}
+    for state, (pout, efficiency, current, share, result) in curves.items():
         if np.any(np.diff(pout) <= 0) or not pout[0] <= target <= pout[-1]:
             raise ValueError(f"{state}: output power does not pass {target:.2f} dBm monotonically")
-        pae[state] = float(np.interp(target, pout, efficiency))
+        at_target[state] = {
+            "pae": float(np.interp(target, pout, efficiency)),
+            "current": float(np.interp(target, pout, current)),
+            "share": float(np.interp(target, pout, share)),
+        }
+        figure(f"ocp1db_{state}_dbm", result.ocp1db_dbm)
+        figure(f"gain_{state}_db", result.gain_db)
+        figure(f"pae_{state}_pct", at_target[state]["pae"])
+
     figure("pout_backoff_dbm", target)
-    figure("pae_adaptive_pct", pae["adaptive"])
-    figure("pae_forced_pct", pae["forced"])
-    figure("pae_gain_pct", pae["adaptive"] - pae["forced"])
+    figure("pae_gain_pct", at_target["adaptive"]["pae"] - at_target["forced"]["pae"])
+    figure("ocp1db_gain_db", curves["adaptive"][4].ocp1db_dbm - curves["held"][4].ocp1db_dbm)
+    figure("idd_forced_extra_ma", 1e3 * (at_target["forced"]["current"] - at_target["adaptive"]["current"]))
+    figure("sela_share_backoff", at_target["adaptive"]["share"])
+    figure("sela_drift_mv", 1e3 * worst_drift)
     figure("cpu_s", time.process_time() - started + _child_cpu())
 
 
