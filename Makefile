@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=python $(PYTHON)
 
-.PHONY: netlist layout extracted test clean golden plots datasheet
+.PHONY: netlist layout extracted sim test clean golden plots datasheet
 
 netlist:
 	$(RUN) -m huerta_pa.netlist
@@ -11,6 +11,12 @@ layout:
 
 extracted:
 	$(RUN) -m huerta_pa.fingers $(CELLS)
+
+sim:
+	$(MAKE) netlist
+	$(MAKE) layout
+	$(MAKE) extracted
+	PYTHONPATH=python signoff sim signoff/huerta_pa.toml function --corner tt
 
 test:
 	$(RUN) -m pytest -q

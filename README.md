@@ -193,22 +193,29 @@ scikit-rf, matplotlib, klayout and pytest, and the IHP SG13G2 PDK under `PDK_ROO
 
 ## Commands
 
-Simulate the PA at typical (installs the measurement package once, builds the netlists, then
-runs the function bench):
+Simulate the PA at typical on a fresh clone:
 
-    python3 -m pip install -e . && make netlist && signoff sim signoff/huerta_pa.toml function --corner tt
+    python3 -m pip install -e . && make sim
+
+The pip step installs the measurement package and its Python dependencies once. `make sim` builds
+the netlists, the layouts and the merged extracted netlists of the drawn cells, then runs
+`signoff sim signoff/huerta_pa.toml function --corner tt` with `PYTHONPATH=python`, so the
+package is found even where it is not installed.
 
 Run the tests:
 
     make test
 
-Build the layouts and the merged extracted netlists of the drawn cells:
+Build the layouts and the merged extracted netlists of the drawn cells alone:
 
     make layout && make extracted
 
-`bash .ci/run` does what CI does: installs the Python packages, builds the netlists, the layouts
-and the merged netlists, runs the tests and runs `signoff run` on every configuration in
-`signoff/`.
+`bash .ci/run` does what CI does. It empties `build/`, runs the first command above, runs the
+tests, and then runs `signoff run` on every configuration in `signoff/` at once. Each
+configuration's output goes to `build/NAME.signoff.log`, and the logs are printed in turn once all
+have finished, followed by each configuration's exit status, wall time and verdict. CI fails if
+any configuration exits non-zero or does not end in `SIGNOFF PASS` (or `SIGNOFF OPEN`, where only
+rows of `signoff/pending` fail).
 
 ## Benches
 
