@@ -1,11 +1,12 @@
 * huerta-pa model: power-cell drain currents
 * The P half of each cell is swept at DC against gate, drain and cascode-gate voltage with its N
 * half held off. Cell A's gate is reached through SELA, because its gates are biased from there
-* through rppd and take no DC current. The run's own include sets the cascode-gate levels.
+* through rppd and take no DC current. The run's own include sets the cascode-gate levels and the
+* sources bgate and bdrain, which map the swept indices onto grids whose steps may change.
 vdd vdd 0 {vdd}
 vcascode cascode 0 dc {vdd}
-vgate gate 0 dc 0
-vdrain drain 0 dc {vdd}
+vgate_index gate_index 0 dc 0
+vdrain_index drain_index 0 dc 0
 voff off 0 0
 vsense_b drain sense_b 0
 vsense_a drain sense_a 0
@@ -18,8 +19,8 @@ set wr_vecnames
 set appendwrite
 foreach level $cascode_levels
   alter vcascode dc=$level
-  dc vdrain $drain_sweep vgate $gate_sweep
-  wrdata model_cells.txt i(vsense_b) i(vsense_a)
+  dc vdrain_index 0 $drain_last 1 vgate_index 0 $gate_last 1
+  wrdata model_cells.txt i(vsense_b) i(vsense_a) v(drain) v(gate)
 end
 .endc
 .end

@@ -17,10 +17,11 @@ TOP_FREQUENCY = model.HARMONICS * FREQUENCY
 POWER_CELLS = ("pa_cell_b", "pa_cell_a")
 
 # Drain current tables. The cascode gate follows the drain by 12 to 17 %, so +-0.75 V about VG2
-# covers its swing up to IP1dB + 3 dB.
+# covers its swing up to IP1dB + 3 dB. Each axis is (start, stop, step) pieces: fine through the
+# knee and from just below threshold, coarse where the current is flat in drain or nil in gate.
 CASCODE_STEPS_V = [-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75]
-DRAIN_SWEEP = (0.0, 6.5, 0.05)
-GATE_SWEEP = (-1.0, 3.0, 0.05)
+DRAIN_PIECES = ((0.0, 1.5, 0.05), (1.5, 6.5, 0.25))
+GATE_PIECES = ((-1.0, 0.2, 0.2), (0.2, 3.0, 0.05))
 KNEE_DRAIN_V = 0.5  # off-grid check of the table at the knee
 KNEE_GATE_STEP_V = 0.037
 
@@ -31,14 +32,16 @@ GATE_MEASURE_CYCLES = 4
 SELA_STEPS = 4
 
 # SelA: rest, a step up and back down, then a staircase of settled levels. The drive is the
-# release bench's 200 ohm differential source.
+# release bench's 200 ohm differential source. SelA is within 0.1 mV of its end value 80 ns into
+# the step and 120 ns after it. The levels are dense where SelA rises and sparse where it is flat.
+# Near threshold a level still moves by about 1 mV between 30 and 40 ns, so the dwell stays at 40 ns.
 SELA_REST_NS = 30.0
-SELA_STEP_NS = 150.0
-SELA_RELEASE_NS = 200.0
+SELA_STEP_NS = 80.0
+SELA_RELEASE_NS = 120.0
 SELA_DWELL_NS = 40.0
 SELA_WINDOW_NS = 8.0
 SELA_STEP_EMF_V = 4.0  # the release bench's burst
-SELA_LEVELS_EMF_V = [0.2, 0.5, 0.8, 1.1, 1.25, 1.4, 1.55, 1.7, 1.85, 2.0, 2.3, 2.6, 3.0, 3.4, 3.9, 4.5, 5.2]
+SELA_LEVELS_EMF_V = [0.8, 1.1, 1.25, 1.4, 1.55, 1.7, 1.85, 2.0, 2.3, 3.0, 5.2]
 
 # Transistor compression: a few levels, dense about the 1 dB point, each settled from the one below
 LEVELS_DBM = [-10.0, -4.0, 0.0, 3.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0]
@@ -63,8 +66,36 @@ def simulate(folder, deck_name, extra, outputs):
     paths = [Path(folder) / name for name in outputs]
     for path in paths:
         path.unlink(missing_ok=True)
+    started = _child_cpu()
     _run_ngspice(deck, deck.with_suffix(".log"))
+    print(f"simulation {Path(folder).name}/{deck_name}: {_child_cpu() - started:.1f} s CPU")
     return paths
+
+
+def grid(pieces):
+    """Axis of contiguous (start, stop, step) pieces."""
+    axis = [pieces[0][0]]
+    for start, stop, step in pieces:
+        if not math.isclose(start, axis[-1], abs_tol=1e-9):
+            raise ValueError(f"grid piece from {start:g} V does not start where the last one stopped")
+        count = round((stop - start) / step)
+        if count < 1 or not math.isclose(start + count * step, stop, abs_tol=1e-9):
+            raise ValueError(f"grid piece {start:g} to {stop:g} V is not a whole number of {step:g} V steps")
+        axis += list(start + step * np.arange(1, count + 1))
+    return np.array(axis)
+
+
+def grid_source(name, node, axis):
+    """A source at node that follows axis[k] as its index source (node_index) is swept over k."""
+    if axis.size == 1:
+        return f"b{name} {node} 0 v={axis[0]:.9g}\n"
+    corners = [0]
+    for index in range(1, axis.size - 1):
+        if not math.isclose(axis[index + 1] - axis[index], axis[index] - axis[index - 1], rel_tol=1e-6):
+            corners.append(index)
+    corners.append(axis.size - 1)
+    points = ", ".join(f"{index}, {axis[index]:.9g}" for index in corners)
+    return f"b{name} {node} 0 v=pwl(v({node}_index), {points})\n"
 
 
 # NETWORK
@@ -150,43 +181,40 @@ def cell_nodes(cells, instance, cell, ports, drain):
     return cascode.gate, device.gate
 
 
-def run_tables(folder, vdd, vg2):
-    levels = [vg2 + step for step in CASCODE_STEPS_V]
-    extra = ".control\n"
+def sweep_cells(folder, levels, gate, drain):
+    """Both cells' P-half current at each cascode level, as [level, gate, drain] tables."""
+    extra = grid_source("drain", "drain", drain) + grid_source("gate", "gate", gate) + ".control\n"
     extra += f"set cascode_levels = ( {sweep_text(levels)} )\n"
-    extra += f'set drain_sweep = "{sweep_text(DRAIN_SWEEP)}"\nset gate_sweep = "{sweep_text(GATE_SWEEP)}"\n.endc\n'
+    extra += f"set drain_last = {drain.size - 1}\nset gate_last = {gate.size - 1}\n.endc\n"
     blocks = wrdata.read_blocks(*simulate(folder, "model_cells.sp", extra, ("model_cells.txt",)))
-    drain = np.arange(DRAIN_SWEEP[0], DRAIN_SWEEP[1] + DRAIN_SWEEP[2] / 2, DRAIN_SWEEP[2])
-    gate = np.arange(GATE_SWEEP[0], GATE_SWEEP[1] + GATE_SWEEP[2] / 2, GATE_SWEEP[2])
+    name = Path(folder).name + "/model_cells.txt"
     if len(blocks) != len(levels):
-        raise ValueError(f"model_cells.txt: {len(blocks)} sweeps, {len(levels)} cascode levels asked")
-    tables = {}
-    for name in ("b", "a"):
-        current = []
-        for block in blocks:
-            values = block[f"i(vsense_{name})"]
-            if values.size != drain.size * gate.size:
-                raise ValueError(f"model_cells.txt: {values.size} points, the sweep has {drain.size * gate.size}")
-            if not np.allclose(block["v-sweep"][:drain.size], drain, atol=1e-9):
-                raise ValueError("model_cells.txt: the drain sweep is not the one asked")
-            current.append(values.reshape(gate.size, drain.size))
-        tables[name] = np.array(current)
-    return np.array(levels), gate, drain, tables
+        raise ValueError(f"{name}: {len(blocks)} sweeps, {len(levels)} cascode levels asked")
+    tables = {"b": [], "a": []}
+    for block in blocks:
+        if block["v(drain)"].size != drain.size * gate.size:
+            raise ValueError(f"{name}: {block['v(drain)'].size} points, the sweep has {drain.size * gate.size}")
+        if (not np.allclose(block["v(drain)"].reshape(gate.size, drain.size), drain, atol=1e-9)
+                or not np.allclose(block["v(gate)"].reshape(gate.size, drain.size), gate[:, None], atol=1e-9)):
+            raise ValueError(f"{name}: the drain and gate points are not the ones asked")
+        for cell in tables:
+            tables[cell].append(block[f"i(vsense_{cell})"].reshape(gate.size, drain.size))
+    return {cell: np.array(current) for cell, current in tables.items()}
+
+
+def run_tables(folder, vdd, vg2):
+    levels = np.array([vg2 + step for step in CASCODE_STEPS_V])
+    gate, drain = grid(GATE_PIECES), grid(DRAIN_PIECES)
+    return levels, gate, drain, sweep_cells(folder, levels, gate, drain)
 
 
 def run_knee_check(folder, vdd, vg2, vpol):
     """Cell B's current at a 0.5 V drain from a separate DC sweep on gate points off the table's grid."""
     gate = np.arange(vpol - 0.3, vpol + 1.2, KNEE_GATE_STEP_V)
-    extra = ".control\n"
-    extra += f"set cascode_levels = ( {vg2:g} )\n"
-    extra += f'set drain_sweep = "{KNEE_DRAIN_V:g} {KNEE_DRAIN_V:g} 1"\n'
-    extra += f'set gate_sweep = "{gate[0]:.6g} {gate[-1] + KNEE_GATE_STEP_V / 2:.6g} {KNEE_GATE_STEP_V:g}"\n.endc\n'
     knee = folder / "knee"
     knee.mkdir(exist_ok=True)
-    block = wrdata.read_blocks(*simulate(knee, "model_cells.sp", extra, ("model_cells.txt",)))
-    if len(block) != 1 or block[0]["i(vsense_b)"].size != gate.size:
-        raise ValueError("knee/model_cells.txt: the sweep is not the one asked")
-    return gate, block[0]["i(vsense_b)"]
+    tables = sweep_cells(knee, [vg2], gate, np.array([KNEE_DRAIN_V]))
+    return gate, tables["b"][0, :, 0]
 
 
 def run_gates(folder, bias, nodes, sela_levels, network_text):
