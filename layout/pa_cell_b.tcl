@@ -1,14 +1,16 @@
 load pa_cell_b -silent
 snap internal
 
-# Straps are sized by the kit's current density limits for 105 C (Metal1 1 mA/um, Metal2 to
-# Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA, TopVia1 1.4 mA,
-# TopVia2 10 mA a cut). The cell's 0.1 W raises its junction only a few degrees over the 85 C
-# ambient, so 105 C covers it. The kit gives no separate RMS limit, so peak currents are held
-# to these figures.
+# Straps are sized by the kit's DC current density limits (sg13g2_tech.lef: Metal1 1 mA/um,
+# Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA,
+# TopVia1 1.4 mA, TopVia2 10 mA a cut), taken as the 105 C figures. The cell's 0.1 W raises its
+# junction only a few degrees over the 85 C ambient. The kit gives no RMS rule, so the RMS
+# current is held to the same figures. Currents were measured at tt, 3.3 V, IP1dB + 3 dB:
+# 147 mA peak, 35.5 mA average and 56.6 mA RMS a side, 4.4 mA average and 7.1 mA RMS a column
+# (0.89 mA RMS a finger), and 33 mA peak (23 mA RMS) into the input gates of a side.
 
 # DIMENSIONS
-set pitch 7.44            ;# column pitch, so that the ThickGateOx of neighbours merges
+set pitch 8.5             ;# column pitch, room for two gate straps between columns
 set width 6.94            ;# one 8-finger 80 um device
 set columns 18            ;# 16 pairs and a dummy at each end
 set x0 58.0
@@ -17,7 +19,7 @@ set cell_width [expr {2.0 * $xc}]
 set cell_height 70.5
 
 set yi 13.4               ;# input devices
-set yc [expr {$yi + 10.73}]   ;# cascodes, poly ends 0.18 apart and ThickGateOx abutting
+set yc [expr {$yi + 11.4}]    ;# cascodes, ThickGateOx 0.86 apart (TGO.e)
 
 # A B B A, then mirrored, so that the mirror image of a P column is an N column
 set order {D P N N P P N N P N P P N N P P N D}
@@ -39,64 +41,96 @@ proc column {index} {
     return [expr {$x0 + $index * $pitch}]
 }
 
+# Tracks of the two sides swap heights at the axis, so that each side reaches four columns on
+# either track and the two sides' wiring is a mirror image.
+proc level {index upper lower} {
+    global columns order
+    set left [expr {$index < $columns / 2}]
+    set p [expr {[lindex $order $index] eq "P"}]
+    return [expr {$left == $p ? $upper : $lower}]
+}
+
 # Source and drain stripe k of a device at x (Metal2 from the generator)
 proc stripe {x k} {
     return [list [expr {$x + 0.05 + 0.83 * $k}] [expr {$x + 0.25 + 0.83 * $k}]]
 }
 
-# The source and drain vias stop short of the gate bar, which a full stripe would pass within
-# 0.15 um of (M2.b).
-proc place {x y name topc botc vias} {
+# Gates contacted at both ends, as the kit's card (ngcon 2) assumes. The source and drain vias
+# are centred and stop short of both gate bars, which a full stripe would pass within 0.15 um
+# of (M2.b).
+proc place {x y name} {
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::sg13_hv_nmos $name w 10 l 0.45 nf 8 topc $topc botc $botc conn_gates 1 guard 0 \
-        viasrc $vias viadrn $vias
+    magic::gencell sg13g2::sg13_hv_nmos $name w 10 l 0.45 nf 8 topc 1 botc 1 conn_gates 1 guard 0 \
+        viasrc 90 viadrn 90
+}
+
+# Gate bars of a device joined by a 0.45 um Metal2 strap beyond each outer stripe, so that the
+# far bar is fed from both device edges (0.73 mA RMS a strap)
+proc gate_straps {x y} {
+    foreach left [list [expr {$x - 0.64}] [expr {$x + 7.13}]] {
+        rect m2 $left [expr {$y + 0.005}] [expr {$left + 0.45}] [expr {$y + 10.735}]
+    }
+    rect m2 [expr {$x - 0.64}] [expr {$y + 0.005}] [expr {$x + 7.58}] [expr {$y + 0.295}]
+    rect m2 [expr {$x - 0.64}] [expr {$y + 10.445}] [expr {$x + 7.58}] [expr {$y + 10.735}]
 }
 
 # DEVICE ROW
 for {set i 0} {$i < $columns} {incr i} {
     set x [column $i]
     set side [lindex $order $i]
-    place $x $yi input$i 0 1 -90
-    place $x $yc cascode$i 1 0 +90
+    place $x $yi input$i
+    place $x $yc cascode$i
     if {$side eq "D"} {
         # Dummy: gate, source and drain joined on Metal2 and taken to VSS below
-        rect m2 $x $yi [expr {$x + $width}] [expr {$yc + 10.55}]
-        rect via2 [expr {$x + 0.3}] [expr {$yi + 0.5}] [expr {$x + $width - 0.3}] [expr {$yi + 4.8}]
+        rect m2 $x $yi [expr {$x + $width}] [expr {$yc + 10.735}]
+        rect via2 [expr {$x + 0.3}] [expr {$yi + 1.0}] [expr {$x + $width - 0.3}] [expr {$yi + 4.9}]
         continue
     }
+    gate_straps $x $yi
+    gate_straps $x $yc
 
-    # Both drains sit on the inner stripes, as the schematic's junction areas assume. The mid
-    # node joins the input's inner stripes to the cascode's outer ones on a 6.94 um Metal3
-    # plate (10.6 mA peak, 14 mA).
+    # Inner stripes, two fingers each (1.77 mA RMS), widened to 0.56 um of Metal2. The via rows
+    # cover half a stripe, so a stripe carries at most 0.97 mA along its length, against 1.42 mA
+    # for its 0.3 um Metal1 and 0.56 um Metal2. The outer stripes carry one finger.
+    foreach y [list $yi $yc] {
+        for {set k 1} {$k < 8} {incr k} {
+            set centre [expr {$x + 0.15 + 0.83 * $k}]
+            rect m2 [expr {$centre - 0.28}] [expr {$y + 0.9}] [expr {$centre + 0.28}] [expr {$y + 9.84}]
+        }
+    }
+
+    # Drains on the inner stripes, as the schematic's junction areas assume. The mid node joins
+    # the input's inner stripes to the cascode's outer ones on a 6.94 um Metal3 plate (7.1 mA
+    # RMS, 13.9 mA), ten Via2 cuts a stripe (4 mA).
     foreach k {1 3 5 7} {
         lassign [stripe $x $k] left right
-        rect via2 $left [expr {$yi + 5.5}] $right [expr {$yi + 10.15}]
-        rect via2 $left [expr {$yc + 5.17}] $right [expr {$yc + 8.9}]
+        rect via2 $left [expr {$yi + 5.6}] $right [expr {$yi + 9.7}]
+        rect via2 $left [expr {$yc + 5.6}] $right [expr {$yc + 9.7}]
     }
     foreach k {0 2 4 6 8} {
         lassign [stripe $x $k] left right
-        rect via2 $left [expr {$yi + 1.6}] $right [expr {$yi + 4.8}]
-        rect via2 $left [expr {$yc + 0.4}] $right [expr {$yc + 4.47}]
+        rect via2 $left [expr {$yi + 1.0}] $right [expr {$yi + 4.9}]
+        rect via2 $left [expr {$yc + 1.0}] $right [expr {$yc + 4.9}]
     }
-    rect m3 $x [expr {$yi + 5.4}] [expr {$x + $width}] [expr {$yc + 4.57}]
-    rect m3 $x [expr {$yc + 5.07}] [expr {$x + $width}] [expr {$yc + 10.15}]
+    rect m3 $x [expr {$yi + 5.5}] [expr {$x + $width}] [expr {$yc + 5.0}]
+    rect m3 $x [expr {$yc + 5.5}] [expr {$x + $width}] [expr {$yc + 10.0}]
 }
 
 # VSS
-# Sources of both sides, up to 75 mA DC at IP1dB + 3 dB. Metal3 strip and Metal4, Metal5 plates
-# along the row, and a 9.9 um TopMetal1 strap (150 mA) above them.
+# Sources of both sides, 71 mA average and at most 113 mA RMS. A Metal3 strip and Metal4 and
+# Metal5 plates collect them, and a 9.4 um TopMetal1 plate (141 mA) carries them along the row.
 set row_left $x0
 set row_right [expr {[column [expr {$columns - 1}]] + $width}]
-rect m3 $row_left [expr {$yi + 0.4}] $row_right [expr {$yi + 4.9}]
-rect m4 $row_left [expr {$yi + 0.4}] $row_right [expr {$yi + 10.3}]
-rect m5 $row_left [expr {$yi + 0.4}] $row_right [expr {$yi + 10.3}]
-rect m6 $row_left [expr {$yi + 0.4}] $row_right [expr {$yi + 10.3}]
-rect via3 $row_left [expr {$yi + 0.5}] $row_right [expr {$yi + 4.8}]
-rect via4 $row_left [expr {$yi + 0.5}] $row_right [expr {$yi + 4.8}]
-rect via5 [expr {$row_left + 0.4}] [expr {$yi + 0.9}] [expr {$row_right - 0.4}] [expr {$yi + 4.4}]
+rect m3 $row_left [expr {$yi + 0.9}] $row_right [expr {$yi + 5.0}]
+rect m4 $row_left [expr {$yi + 0.9}] $row_right [expr {$yi + 10.3}]
+rect m5 $row_left [expr {$yi + 0.9}] $row_right [expr {$yi + 10.3}]
+rect m6 $row_left [expr {$yi + 0.9}] $row_right [expr {$yi + 10.3}]
+rect via3 $row_left [expr {$yi + 1.0}] $row_right [expr {$yi + 4.9}]
+rect via4 $row_left [expr {$yi + 1.0}] $row_right [expr {$yi + 4.9}]
+rect via5 [expr {$row_left + 0.4}] [expr {$yi + 1.4}] [expr {$row_right - 0.4}] [expr {$yi + 4.5}]
 
-# Two exits over the dummy columns to the lower edge and the tap ring (37.5 mA each, 6.94 um
-# TopMetal1, and a full via stack down to the ring's Metal1)
+# Two exits over the dummy columns to the lower edge and the tap ring (each half of the row,
+# 57 mA RMS, 6.94 um TopMetal1 for 104 mA, and a full via stack down to the ring's Metal1)
 pair m6 $row_left 0 [expr {$row_left + $width}] [expr {$yi + 10.3}]
 pair via1 $row_left 0.1 [expr {$row_left + $width}] 0.9
 foreach via {via2 via3 via4} {
@@ -105,67 +139,102 @@ foreach via {via2 via3 via4} {
 pair via5 [expr {$row_left + 0.4}] 0.35 [expr {$row_left + $width - 0.4}] 2.0
 
 # INPUT GATES
-# 1.34 pF a side swinging about 1 V at 2.45 GHz: 21 mA peak, 15 mA RMS. TopMetal1 tracks of
-# 4 um (60 mA), each column dropping 2.6 mA peak on 1.6 um of Metal2.
-set inp_low 2.4
-set inn_low 8.04
+# 33 mA peak, 23 mA RMS a side. TopMetal1 tracks of 4 um (60 mA). Each column rises on 2 um of
+# Metal2 (2.9 mA RMS, 4 mA) to its lower gate bar, widened to 0.9 um.
+set in_lower 2.4
+set in_upper 8.04
 set track_left [expr {[column 1] + 1.67}]
-set track_right [expr {[column 16] + 5.27}]
-rect m6 $track_left $inp_low $track_right [expr {$inp_low + 4.0}]
-rect m6 $track_left $inn_low $track_right [expr {$inn_low + 4.0}]
 for {set i 1} {$i < $columns - 1} {incr i} {
     set x [column $i]
-    set low [expr {[lindex $order $i] eq "P" ? $inp_low : $inn_low}]
-    rect m2 [expr {$x + 2.67}] [expr {$low + 0.3}] [expr {$x + 4.27}] [expr {$yi + 0.295}]
+    set low [level $i $in_lower $in_upper]
+    rect m2 [expr {$x + 0.15}] [expr {$yi - 0.6}] [expr {$x + 6.79}] [expr {$yi + 0.295}]
+    rect m2 [expr {$x + 2.47}] [expr {$low + 0.3}] [expr {$x + 4.47}] [expr {$yi + 0.295}]
     foreach via {via2 via3 via4} {
-        rect $via [expr {$x + 2.67}] [expr {$low + 0.5}] [expr {$x + 4.27}] [expr {$low + 3.5}]
+        rect $via [expr {$x + 2.47}] [expr {$low + 0.5}] [expr {$x + 4.47}] [expr {$low + 3.5}]
     }
-    rect via5 [expr {$x + 2.67}] [expr {$low + 0.5}] [expr {$x + 4.27}] [expr {$low + 3.5}]
+    rect via5 [expr {$x + 2.47}] [expr {$low + 0.5}] [expr {$x + 4.47}] [expr {$low + 3.5}]
 }
+
+# The tracks swap heights at the axis: INN jogs on TopMetal1 (2 um, 30 mA), INP bridges the
+# jog on TopMetal2 (4 um, 64 mA, two TopVia2 cuts for 12 mA RMS).
+set track_mirror [expr {2.0 * $xc - $track_left}]
+rect m6 $track_left $in_lower [expr {$xc - 2.64}] [expr {$in_lower + 4.0}]
+rect m6 [expr {$xc - 1.0}] $in_lower $track_mirror [expr {$in_lower + 4.0}]
+rect m6 $track_left $in_upper [expr {$xc + 1.0}] [expr {$in_upper + 4.0}]
+rect m6 [expr {$xc + 2.64}] $in_upper $track_mirror [expr {$in_upper + 4.0}]
+rect m6 [expr {$xc - 1.0}] $in_lower [expr {$xc + 1.0}] [expr {$in_upper + 4.0}]
+rect m7 [expr {$xc - 11.0}] $in_upper [expr {$xc + 4.9}] [expr {$in_upper + 4.0}]
+rect via6 [expr {$xc + 2.8}] $in_upper [expr {$xc + 4.9}] [expr {$in_upper + 4.0}]
 
 # Exits to the lower edge on TopMetal2, 4 um (64 mA), four TopVia2 cuts (40 mA)
-rect m7 [expr {$xc - 10.0}] 0 [expr {$xc - 6.0}] [expr {$inp_low + 4.0}]
-rect via6 [expr {$xc - 10.0}] $inp_low [expr {$xc - 6.0}] [expr {$inp_low + 4.0}]
-rect m7 [expr {$xc + 6.0}] 0 [expr {$xc + 10.0}] [expr {$inn_low + 4.0}]
-rect via6 [expr {$xc + 6.0}] $inn_low [expr {$xc + 10.0}] [expr {$inn_low + 4.0}]
+rect m7 [expr {$xc - 11.0}] 0 [expr {$xc - 7.0}] [expr {$in_upper + 4.0}]
+rect via6 [expr {$xc - 11.0}] $in_lower [expr {$xc - 7.0}] [expr {$in_lower + 4.0}]
+rect m7 [expr {$xc + 7.0}] 0 [expr {$xc + 11.0}] [expr {$in_lower + 4.0}]
+rect via6 [expr {$xc + 7.0}] $in_lower [expr {$xc + 11.0}] [expr {$in_lower + 4.0}]
 
 # CASCODE GATES
-# Gate charge of 1.34 pF a side at about 0.4 V swing: 8 mA peak. Metal3 tracks of 4 um,
-# 1 mA a column on 1 um of Metal2.
-set g2n_low [expr {$yc + 11.47}]
-set g2p_low [expr {$g2n_low + 4.5}]
+# Not measured. 3.5 pF following 18 % of a drain swing of about 3 V would take 30 mA peak,
+# 21 mA RMS a side, so each column is strapped as the input gates are (2 um Metal2 riser,
+# upper gate bar widened to 0.9 um). The Metal3 tracks (6 um, 12 mA) and the crossing are
+# narrower than that estimate asks for, pending a measured figure.
+set g2_lower [expr {$yc + 12.0}]
+set g2_upper [expr {$g2_lower + 6.5}]
 set riser_left 54.8
 set riser_right 56.4
-rect m3 $riser_left $g2p_low [expr {[column 16] + 3.97}] [expr {$g2p_low + 4.0}]
-rect m3 [expr {[column 1] + 2.97}] $g2n_low [expr {2.0 * $xc - $riser_left}] [expr {$g2n_low + 4.0}]
 for {set i 1} {$i < $columns - 1} {incr i} {
     set x [column $i]
-    set low [expr {[lindex $order $i] eq "P" ? $g2p_low : $g2n_low}]
-    rect m2 [expr {$x + 2.97}] [expr {$yc + 10.45}] [expr {$x + 3.97}] [expr {$low + 3.7}]
-    rect via2 [expr {$x + 2.97}] [expr {$low + 0.3}] [expr {$x + 3.97}] [expr {$low + 3.7}]
+    set low [level $i $g2_upper $g2_lower]
+    rect m2 [expr {$x + 0.15}] [expr {$yc + 10.445}] [expr {$x + 6.79}] [expr {$yc + 11.3}]
+    rect m2 [expr {$x + 2.47}] [expr {$yc + 10.445}] [expr {$x + 4.47}] [expr {$low + 5.7}]
+    rect via2 [expr {$x + 2.47}] [expr {$low + 0.3}] [expr {$x + 4.47}] [expr {$low + 5.7}]
 }
+
+# The tracks swap heights at the axis: G2N jogs on 3 um of Metal3 (6 mA), G2P bridges it on a
+# 7.5 um Metal2 plate (15 mA), which also takes in column 8's riser.
+set g2_left [expr {[column 1] + 2.47}]
+rect m3 $riser_left $g2_upper [expr {$xc - 2.0}] [expr {$g2_upper + 6.0}]
+rect m3 [expr {$xc - 1.5}] $g2_upper [expr {2.0 * $xc - $riser_left}] [expr {$g2_upper + 6.0}]
+rect m3 $g2_left $g2_lower [expr {$xc + 1.5}] [expr {$g2_lower + 6.0}]
+rect m3 [expr {$xc + 2.0}] $g2_lower [expr {2.0 * $xc - $g2_left}] [expr {$g2_lower + 6.0}]
+rect m3 [expr {$xc - 1.5}] $g2_lower [expr {$xc + 1.5}] [expr {$g2_upper + 6.0}]
+rect m2 [expr {$xc - 5.5}] $g2_lower [expr {$xc + 2.95}] [expr {$g2_upper + 6.0}]
+rect via2 [expr {$xc - 5.4}] [expr {$g2_upper + 0.3}] [expr {$xc - 2.1}] [expr {$g2_upper + 5.7}]
+rect via2 [expr {$xc + 2.1}] [expr {$g2_lower + 0.3}] [expr {$xc + 2.85}] [expr {$g2_lower + 5.7}]
 
 # DRAINS
-# 85 mA peak a side at 3.3 V and IP1dB + 3 dB, 10.6 mA a column. Each column rises on 6 um of
-# Metal4 (12 mA) to a 6 um TopMetal1 track (90 mA).
-set outn_low [expr {$g2p_low + 5.8}]
-set outp_low [expr {$outn_low + 7.64}]
-rect m6 [expr {[column 1] - 0.53}] $outn_low [expr {[column 16] + 7.47}] [expr {$outn_low + 6.0}]
-rect m6 [expr {[column 1] - 0.53}] $outp_low [expr {[column 16] + 7.47}] [expr {$outp_low + 6.0}]
+# 56.6 mA RMS a side, 7.1 mA RMS a column. Each column rises on 6 um of Metal4 (12 mA) to a
+# 5 um TopMetal1 track (75 mA), through Via3 and TopVia1 arrays of 5.8 um by 4 um. The two
+# columns beside the axis keep their arrays 3.3 um clear of it, away from the jog.
+set out_lower [expr {$g2_upper + 7.0}]
+set out_upper [expr {$out_lower + 7.5}]
 for {set i 1} {$i < $columns - 1} {incr i} {
     set x [column $i]
-    set low [expr {[lindex $order $i] eq "P" ? $outp_low : $outn_low}]
-    rect m4 [expr {$x + 0.47}] [expr {$yc + 5.07}] [expr {$x + 6.47}] [expr {$low + 6.0}]
-    rect via3 [expr {$x + 0.57}] [expr {$yc + 5.17}] [expr {$x + 6.37}] [expr {$yc + 10.05}]
-    rect via4 [expr {$x + 0.57}] [expr {$low + 0.5}] [expr {$x + 6.37}] [expr {$low + 5.5}]
-    rect via5 [expr {$x + 0.57}] [expr {$low + 0.5}] [expr {$x + 6.37}] [expr {$low + 5.5}]
+    set low [level $i $out_upper $out_lower]
+    rect m4 [expr {$x + 0.47}] [expr {$yc + 5.5}] [expr {$x + 6.47}] [expr {$low + 5.0}]
+    rect via3 [expr {$x + 0.57}] [expr {$yc + 5.6}] [expr {$x + 6.37}] [expr {$yc + 9.9}]
+    set via_left [expr {max($x + 0.57, $i == $columns / 2 ? $xc + 3.3 : 0)}]
+    set via_right [expr {min($x + 6.37, $i == $columns / 2 - 1 ? $xc - 3.3 : $cell_width)}]
+    rect via4 $via_left [expr {$low + 0.5}] $via_right [expr {$low + 4.5}]
+    rect via5 $via_left [expr {$low + 0.5}] $via_right [expr {$low + 4.5}]
 }
 
+# The tracks swap heights at the axis: OUTN jogs on TopMetal1 (3 um, 45 mA), OUTP bridges the
+# jog on TopMetal2 (5 um, 80 mA, four TopVia2 cuts for 28 mA RMS).
+set out_left [expr {[column 1] - 0.53}]
+set out_mirror [expr {2.0 * $xc - $out_left}]
+rect m6 $out_left $out_upper [expr {$xc - 3.14}] [expr {$out_upper + 5.0}]
+rect m6 [expr {$xc - 1.5}] $out_upper $out_mirror [expr {$out_upper + 5.0}]
+rect m6 $out_left $out_lower [expr {$xc + 1.5}] [expr {$out_lower + 5.0}]
+rect m6 [expr {$xc + 3.14}] $out_lower $out_mirror [expr {$out_lower + 5.0}]
+rect m6 [expr {$xc - 1.5}] $out_lower [expr {$xc + 1.5}] [expr {$out_upper + 5.0}]
+rect m7 [expr {$xc - 16.0}] $out_lower [expr {$xc + 7.9}] [expr {$out_lower + 5.0}]
+rect via6 [expr {$xc + 3.3}] $out_lower [expr {$xc + 7.9}] [expr {$out_lower + 5.0}]
+
 # Exits to the upper edge on TopMetal2, 6 um (96 mA), nine TopVia2 cuts (90 mA)
-rect m7 [expr {$xc - 10.0}] $outp_low [expr {$xc - 4.0}] $cell_height
-rect via6 [expr {$xc - 10.0}] $outp_low [expr {$xc - 4.0}] [expr {$outp_low + 6.0}]
-rect m7 [expr {$xc + 4.0}] $outn_low [expr {$xc + 10.0}] $cell_height
-rect via6 [expr {$xc + 4.0}] $outn_low [expr {$xc + 10.0}] [expr {$outn_low + 6.0}]
+rect m7 [expr {$xc - 16.0}] $out_lower [expr {$xc - 10.0}] $cell_height
+rect via6 [expr {$xc - 16.0}] $out_upper [expr {$xc - 10.0}] [expr {$out_upper + 5.0}]
+rect m7 [expr {$xc + 10.0}] $out_upper [expr {$xc + 16.0}] $cell_height
+rect via6 [expr {$xc + 10.0}] $out_upper [expr {$xc + 16.0}] [expr {$out_upper + 5.0}]
 
 # CASCODE GATE NETWORK
 # Four 23.87 um cap_cmim units a side, top plates to G2, bottom plates to VSS
@@ -191,19 +260,18 @@ pair m5 [expr {$cap_x + 10.0}] [expr {$cap_y + 20.0}] [expr {$cap_x + 15.0}] [ex
 pair m5 [expr {$cap_x + 36.0}] [expr {$cap_y + 20.0}] [expr {$cap_x + 41.0}] [expr {$cap_y + 32.0}]
 pair m5 [expr {$cap_x + 20.0}] [expr {$cap_y + 10.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 15.0}]
 pair m5 [expr {$cap_x + 20.0}] [expr {$cap_y + 36.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 41.0}]
-pair m5 [expr {$cap_right - 1.0}] [expr {$yi + 0.4}] [expr {$row_left + 0.5}] [expr {$yi + 10.3}]
+pair m5 [expr {$cap_right - 1.0}] [expr {$yi + 0.9}] [expr {$row_left + 0.5}] [expr {$yi + 10.3}]
 
-# Top plates joined on TopMetal1 bridges and taken to the riser (8 mA peak, 4 um)
+# Top plates joined on TopMetal1 bridges and taken to the riser (21 mA RMS, 6 um, 90 mA)
 pair m6 [expr {$cap_x + 10.0}] [expr {$cap_y + 20.0}] [expr {$cap_x + 15.0}] [expr {$cap_y + 32.0}]
 pair m6 [expr {$cap_x + 36.0}] [expr {$cap_y + 20.0}] [expr {$cap_x + 41.0}] [expr {$cap_y + 32.0}]
 pair m6 [expr {$cap_x + 20.0}] [expr {$cap_y + 10.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 15.0}]
 pair m6 [expr {$cap_x + 20.0}] [expr {$cap_y + 36.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 41.0}]
-pair m6 [expr {$cap_right - 3.0}] $g2p_low [expr {$riser_right + 1.0}] [expr {$g2p_low + 4.0}]
+pair m6 [expr {$cap_right - 3.0}] $g2_upper [expr {$riser_right + 1.0}] [expr {$g2_upper + 6.0}]
 foreach via {via3 via4} {
-    pair $via $riser_left [expr {$g2p_low + 0.3}] $riser_right [expr {$g2p_low + 3.7}]
+    pair $via $riser_left [expr {$g2_upper + 0.3}] $riser_right [expr {$g2_upper + 5.7}]
 }
-pair via5 [expr {$riser_left - 0.4}] [expr {$g2p_low + 0.3}] [expr {$riser_right + 0.4}] [expr {$g2p_low + 3.7}]
-rect m3 [expr {2.0 * $xc - $riser_right}] $g2n_low [expr {2.0 * $xc - $riser_left}] [expr {$g2p_low + 4.0}]
+pair via5 [expr {$riser_left - 0.4}] [expr {$g2_upper + 0.3}] [expr {$riser_right + 0.4}] [expr {$g2_upper + 5.7}]
 
 # Resistors above the capacitors, the riser to their lower end (G2) and VG2 at the upper end
 set res_x 52.6
@@ -213,7 +281,7 @@ magic::gencell sg13g2::rppd resp w 1 l 10 bar 0 guard 0
 set x [expr {$cell_width - $res_x - 1.0}]
 box ${x}um ${res_y}um ${x}um ${res_y}um
 magic::gencell sg13g2::rppd resn w 1 l 10 bar 0 guard 0
-pair m3 $riser_left $g2p_low $riser_right [expr {$res_y + 0.3}]
+pair m3 $riser_left $g2_upper $riser_right [expr {$res_y + 0.3}]
 pair m2 [expr {$res_x + 0.07}] [expr {$res_y - 0.5}] $riser_right [expr {$res_y + 0.295}]
 pair via2 [expr {$riser_left + 0.2}] [expr {$res_y - 0.4}] [expr {$riser_right - 0.1}] [expr {$res_y + 0.2}]
 pair m2 [expr {$res_x + 0.07}] [expr {$res_y + 10.525}] [expr {$res_x + 0.93}] [expr {$res_y + 12.8}]
@@ -234,17 +302,17 @@ tap 0 0 $cell_width $ring
 tap 0 [expr {$cell_height - $ring}] $cell_width $cell_height
 tap 0 0 $ring $cell_height
 tap [expr {$cell_width - $ring}] 0 $cell_width $cell_height
-tap 0 [expr {$yc + 10.9}] $cell_width [expr {$yc + 11.6}]
+tap 0 [expr {$yc + 11.0}] $cell_width [expr {$yc + 11.7}]
 
 # PORTS
 proc port_label {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
 }
-port_label INP metal7 [expr {$xc - 10.0}] 0 [expr {$xc - 6.0}] 1.0
-port_label INN metal7 [expr {$xc + 6.0}] 0 [expr {$xc + 10.0}] 1.0
-port_label OUTP metal7 [expr {$xc - 10.0}] [expr {$cell_height - 1.0}] [expr {$xc - 4.0}] $cell_height
-port_label OUTN metal7 [expr {$xc + 4.0}] [expr {$cell_height - 1.0}] [expr {$xc + 10.0}] $cell_height
+port_label INP metal7 [expr {$xc - 11.0}] 0 [expr {$xc - 7.0}] 1.0
+port_label INN metal7 [expr {$xc + 7.0}] 0 [expr {$xc + 11.0}] 1.0
+port_label OUTP metal7 [expr {$xc - 16.0}] [expr {$cell_height - 1.0}] [expr {$xc - 10.0}] $cell_height
+port_label OUTN metal7 [expr {$xc + 10.0}] [expr {$cell_height - 1.0}] [expr {$xc + 16.0}] $cell_height
 port_label VG2 metal3 [expr {$xc - 1.0}] [expr {$cell_height - 1.0}] [expr {$xc + 1.0}] $cell_height
 port_label VSS metal6 $row_left 0 [expr {$row_left + $width}] 1.0
 
