@@ -230,7 +230,7 @@ rect m6 [expr {$xc - 1.5}] $out_lower [expr {$xc + 1.5}] [expr {$out_upper + 5.0
 rect m7 [expr {$xc - 16.0}] $out_lower [expr {$xc + 7.9}] [expr {$out_lower + 5.0}]
 rect via6 [expr {$xc + 3.3}] $out_lower [expr {$xc + 7.9}] [expr {$out_lower + 5.0}]
 
-# Exits to the upper edge on TopMetal2, 6 um (96 mA), nine TopVia2 cuts (90 mA)
+# Exits to the upper edge on TopMetal2, 6 um (96 mA), six TopVia2 cuts (60 mA)
 rect m7 [expr {$xc - 16.0}] $out_lower [expr {$xc - 10.0}] $cell_height
 rect via6 [expr {$xc - 16.0}] $out_upper [expr {$xc - 10.0}] [expr {$out_upper + 5.0}]
 rect m7 [expr {$xc + 10.0}] $out_upper [expr {$xc + 16.0}] $cell_height
