@@ -1,8 +1,19 @@
 load pa_adaptive_bias -silent
 snap internal
 
-# Currents are tens of uA except M2's, at most 0.3 mA, so minimum widths carry them on every
-# layer. The wide straps are for resistance and matching, not current density.
+# In the compression bench at tt, 3.3 V and IP1dB + 3 dB the voltages across RPU and RRET give
+# 135 uA through RPU and the detector and 93 uA through RRET, most of M2's current (V2 0.76 V).
+# With V2 raised to 1.05 V they stay under V2 / RPU = 0.2 mA and (V2 - VB0) / RRET = 0.4 mA, which
+# a Metal2 to Metal4 strap of minimum width and two via cuts carry (2 mA/um, 0.4 mA a cut). The
+# wide straps are for resistance and matching, not current density.
+
+# RESISTORS
+# Each runs along its own lane with room for four times its length, so that only these numbers
+# change when the values do.
+set rpu_w 0.5
+set rpu_l 10.0            ;# lane for 40 um
+set rret_w 1.0
+set rret_l 4.3            ;# lane for 17.2 um
 
 # DIMENSIONS
 set cell_width 92.0
@@ -27,6 +38,24 @@ proc device {type name x y args} {
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
 }
 
+# Places an rppd along x with its right contact head centred on (x, y), and returns the x of
+# its left head. Each head gets a Metal2 tab upwards with two Via2 cuts at its end.
+proc resistor {name x y w l} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    set centre [expr {$x - $l / 2.0 - 0.24}]
+    move to [expr {$centre - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    set left [expr {$centre - $l / 2.0 - 0.24}]
+    foreach head [list $left $x] {
+        rect m2 [expr {$head - 0.3}] [expr {$y - $w / 2.0 + 0.07}] [expr {$head + 0.3}] [expr {$y + $w / 2.0 + 1.1}]
+        rect via2 [expr {$head - 0.3}] [expr {$y + $w / 2.0 + 0.2}] [expr {$head + 0.3}] [expr {$y + $w / 2.0 + 1.1}]
+    }
+    return $left
+}
+
 # Stacked vias from Metal1 up to the named via over one rectangle
 proc stack {top x1 y1 x2 y2} {
     set vias {via1 via2 via3 via4}
@@ -36,22 +65,32 @@ proc stack {top x1 y1 x2 y2} {
 }
 
 # DETECTOR
-# A B B A row of 5 um halves, each device's source and drain the same way round. Sources on
-# a Metal3 strap below, drains (G2) on one above, gates up to the DP and DN tracks.
-set order {A B B A}
+# A B B A row of 5 um halves, each device's source and drain the same way round, and a dummy
+# at each end. Sources on a Metal3 strap below, drains (G2) on one above, gates up to the DP and
+# DN tracks.
+set order {D A B B A D}
 set pitch 1.67            ;# ThickGateOx of neighbours abuts
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {$xc + ($k - 1.5) * $pitch}]
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {$xc + ($k - 2.5) * $pitch}]
     set side [lindex $order $k]
     device sg13_hv_nmos m1[string tolower $side]$k $x $y_detector w 5 l 0.45 nf 1 topc 1 botc 0 guard 0 \
         viasrc +90 viadrn +90
+    if {$side eq "D"} {
+        # Dummy: gate and both stripes joined in Metal1 at the top, stripes down to VSS
+        rect m1 [expr {$x - 0.565}] [expr {$y_detector + 1.9}] [expr {$x + 0.565}] [expr {$y_detector + 2.635}]
+        rect m2 [expr {$x - 0.2}] [expr {$y_detector + 2.48}] [expr {$x + 0.2}] [expr {$y_detector + 2.9}]
+        foreach stripe {-0.415 0.415} {
+            rect via2 [expr {$x + $stripe - 0.1}] [expr {$y_detector - 2.2}] [expr {$x + $stripe + 0.1}] [expr {$y_detector - 0.7}]
+        }
+        continue
+    }
     rect via2 [expr {$x + 0.315}] [expr {$y_detector - 2.2}] [expr {$x + 0.515}] [expr {$y_detector - 0.7}]
     rect via2 [expr {$x - 0.515}] [expr {$y_detector + 0.3}] [expr {$x - 0.315}] [expr {$y_detector + 1.7}]
     set track [expr {$side eq "A" ? 22.4 : 23.8}]
     rect m2 [expr {$x - 0.15}] [expr {$y_detector + 2.48}] [expr {$x + 0.15}] [expr {$track + 0.8}]
     rect via2 [expr {$x - 0.15}] [expr {$track + 0.1}] [expr {$x + 0.15}] [expr {$track + 0.7}]
 }
-rect m3 40.0 [expr {$y_detector - 2.3}] 49.3 [expr {$y_detector - 0.6}]
+rect m3 40.0 [expr {$y_detector - 2.3}] 51.0 [expr {$y_detector - 0.6}]
 rect m3 42.8 [expr {$y_detector + 0.2}] 51.5 [expr {$y_detector + 1.8}]
 
 # VSS from the source strap down to the ring
@@ -83,8 +122,10 @@ foreach {side cap_x res_x track_low track_high tab_x1 tab_x2} {
     rect m2 [expr {$res_x - 0.25}] [expr {$res_y - 10.54}] [expr {$res_x + 0.25}] [expr {$res_y - 9.94}]
     rect via2 [expr {$res_x - 0.18}] [expr {$res_y - 10.425}] [expr {$res_x + 0.18}] [expr {$res_y - 10.055}]
 }
-rect m3 10.4 22.4 48.8 23.2   ;# DP
-rect m3 44.9 23.8 81.6 24.6   ;# DN
+# DP and DN tracks of equal length, each stopping short of the other side's resistor and riser,
+# so that the risers from the lanes below cross both
+rect m3 10.4 22.4 77.0 23.2   ;# DP
+rect m3 15.0 23.8 81.6 24.6   ;# DN
 rect m3 13.6 2.0 78.4 2.6     ;# V1
 rect m3 [expr {$xc - 0.5}] 0 [expr {$xc + 0.5}] 2.6
 
@@ -93,15 +134,19 @@ rect m6 5.0 0 8.2 5.0
 rect m6 83.8 0 87.0 5.0
 
 # G2
-# One Metal4 riser from the detector's drains to RPU, CENV and M2's gate bar
+# One Metal4 riser from RPU's lane past the detector's drains to CENV and M2's gate bar
+set y_rpu 9.0
 rect via3 50.2 [expr {$y_detector + 0.3}] 51.4 [expr {$y_detector + 1.7}]
-rect m4 50.1 [expr {$y_detector + 0.1}] 51.5 43.6
+rect m4 50.1 [expr {$y_rpu + 0.3}] 51.5 43.6
 
-device rppd rpu 53.0 $y_middle w 0.5 l 10 bar 0 guard 0
-rect m3 50.1 27.3 53.4 28.2
-rect m2 52.75 27.46 53.25 28.06
-rect via2 52.82 27.6 53.18 27.92
-rect via3 50.2 27.4 51.4 28.1
+# RPU: left end to G2, right end to the V2 riser
+set rpu_left [resistor rpu 60.0 $y_rpu $rpu_w $rpu_l]
+set tab_low [expr {$y_rpu + $rpu_w / 2.0 + 0.2}]
+set tab_high [expr {$y_rpu + $rpu_w / 2.0 + 1.1}]
+rect m3 [expr {min($rpu_left - 0.3, 50.1)}] $tab_low 51.5 $tab_high
+rect via3 50.2 $tab_low 51.4 $tab_high
+rect m3 53.5 $tab_low 60.3 $tab_high
+rect via3 53.6 $tab_low 54.9 $tab_high
 
 # CENV bottom plate to the ring on the left, top plate to the riser
 device cap_cmim cenv 40.0 $y_middle w 10 l 10
@@ -114,7 +159,15 @@ stack via4 1.2 29.1 2.0 30.9
 rect m1 0.2 29.0 2.0 31.0
 
 # SELA RETURN AND DISCHARGE
-device rppd rret 57.0 $y_middle w 1 l 4.3 bar 0 guard 0
+# RRET in its lane below the detector: left end to SELA, right end to VB0
+set y_rret 5.0
+set rret_left [resistor rret 71.0 $y_rret $rret_w $rret_l]
+set tab_low [expr {$y_rret + $rret_w / 2.0 + 0.2}]
+set tab_high [expr {$y_rret + $rret_w / 2.0 + 1.1}]
+rect m3 [expr {min($rret_left - 0.3, 66.0)}] $tab_low 67.5 $tab_high
+rect via3 66.1 $tab_low 67.4 $tab_high
+rect m3 69.0 $tab_low 71.3 $tab_high
+rect via3 69.1 $tab_low 70.4 $tab_high
 
 # M3 in its own n-well: source (SELA) on the middle stripe, drains and the well's ring (VB0)
 # joined on Metal3, gate bar to VSS.
@@ -125,21 +178,18 @@ foreach left [list [expr {$x - 0.93}] [expr {$x + 0.73}]] {
 }
 rect via2 [expr {$x - 0.1}] [expr {$y_middle - 0.6}] [expr {$x + 0.1}] [expr {$y_middle + 3.8}]
 
-# VB0: drains, ring, RRET's lower end and the riser
+# VB0: drains, ring and the riser down to RRET
 rect m1 [expr {$x + 1.26}] [expr {$y_middle - 3.9}] [expr {$x + 1.9}] [expr {$y_middle - 1.5}]
 rect via1 [expr {$x + 1.4}] [expr {$y_middle - 3.8}] [expr {$x + 1.9}] [expr {$y_middle - 1.6}]
 rect via2 [expr {$x + 1.4}] [expr {$y_middle - 3.8}] [expr {$x + 1.9}] [expr {$y_middle - 1.6}]
-rect m3 56.5 [expr {$y_middle - 3.9}] 70.5 [expr {$y_middle - 1.5}]
-rect via2 56.6 30.45 57.4 30.75
+rect m3 [expr {$x - 1.1}] [expr {$y_middle - 3.9}] 70.5 [expr {$y_middle - 1.5}]
 rect via3 69.1 [expr {$y_middle - 3.8}] 70.4 [expr {$y_middle - 1.6}]
-rect m4 69.0 [expr {$y_middle - 3.9}] 70.5 $cell_height
+rect m4 69.0 [expr {$y_rret + 0.3}] 70.5 $cell_height
 
-# SELA: source, RRET's upper end and the riser
+# SELA: source and the riser down to RRET
 rect m3 [expr {$x - 1.1}] [expr {$y_middle - 0.7}] 67.5 [expr {$y_middle + 3.9}]
-rect m3 56.5 34.9 61.0 35.8
-rect via2 56.6 35.25 57.4 35.55
 rect via3 66.1 [expr {$y_middle - 0.6}] 67.4 [expr {$y_middle + 3.8}]
-rect m4 66.0 [expr {$y_middle - 0.7}] 67.5 $cell_height
+rect m4 66.0 [expr {$y_rret + 0.3}] 67.5 $cell_height
 
 # Gate bar to VSS on a Metal3 bus to the ring on the right
 rect m2 [expr {$x - 0.5}] [expr {$y_middle + 5.12}] [expr {$x + 0.5}] 40.8
@@ -170,12 +220,8 @@ rect via2 50.2 42.7 51.4 43.5
 rect m3 50.1 42.6 51.5 43.6
 rect via3 50.2 42.7 51.4 43.5
 
-# V2: RPU's upper end, the sources and the well's ring, and the port
-rect m3 52.6 37.9 55.0 38.6
-rect m2 52.75 37.94 53.25 38.54
-rect via2 52.82 38.08 53.18 38.4
-rect via3 53.6 37.95 54.9 38.55
-rect m4 53.5 37.8 55.0 $cell_height
+# V2: RPU's right end, the sources and the well's ring, and the port
+rect m4 53.5 [expr {$y_rpu + 0.3}] 55.0 $cell_height
 rect via3 53.6 [expr {$y_m2 + 0.6}] 54.9 [expr {$y_m2 + 3.8}]
 # The ring is widened outwards only, since its inner edge already sits at the Metal1 spacing
 # of a wide line from the first stripe.
