@@ -2,9 +2,25 @@ load pa_cell_a -silent
 snap internal
 drc off
 
+# Straps are sized by the kit's current density limits for 105 C (Metal1 1 mA/um, Metal2 to
+# Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA, TopVia1 1.4 mA,
+# TopVia2 10 mA a cut). The kit gives no RMS limit, so RMS currents are held to the same figures.
+# Currents were measured in the compression bench at tt, 3.3 V and IP1dB + 3 dB (11.5 dBm), and
+# every width below is chosen for twice the measured figure, because the raised on-state bias
+# of cell A roughly doubles its current. Measured a side: 24.5 mA peak, 7.3 mA average and
+# 10.3 mA RMS of drain current; a column 7.6 mA peak, 1.9 mA average, 3.0 mA RMS; the input gates
+# 7.5 mA peak and 4.5 mA RMS, the cascode gates 7.9 mA peak and 3.9 mA RMS. VSS carries both sides,
+# 14.6 mA average and 16.7 mA RMS.
+
 proc rect {type x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $type
+}
+
+# Paints a shape and its mirror image about x = 0
+proc pair {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    rect $type [expr {-$x2}] $y1 [expr {-$x1}] $y2
 }
 
 proc tag {name type x1 y1 x2 y2} {
@@ -27,92 +43,151 @@ proc place {device name x y angle args} {
 }
 
 # PLAN
-# Units are um. The axis of symmetry is x = 0, the input row is centred on y = 0 and the cascode
-# row on y = $cascode_y. Gate tracks are given by their centre lines.
+# Units are um. The cell mirrors about x = 0, and the mirror image of a P device is an N device,
+# so every P net is drawn as the mirror image of its N net. The input row is centred on y = 0 and
+# the cascode row on y = $cascode_y. Only the left half is described below, and pair draws both.
 set pitch 5.2
-set cascode_y 12.7
-set columns {-1.66 -0.83 0 0.83 1.66}  ;# diffusion columns of the generator's nf 4 device
-set outer {-1.66 0 1.66}                ;# input sources, cascode sources (mid node)
-set inner {-0.83 0.83}                  ;# input drains (mid node), cascode drains
-set order {dummy p n n p p n n p dummy}
-set edge_x 54.0
-set edge_bottom -43.0
-set edge_top 29.5
-set gp_y -10.0
-set gn_y -6.6
-set g2n_y [expr {$cascode_y + 6.3}]
-set g2p_y [expr {$cascode_y + 8.7}]
+set centre_gap 3.0        ;# extra room between the middle columns for the track crossovers
+set cascode_y 13.5
+set order {D P N N P}     ;# left half, the right half is its mirror (N P P N D)
+set half_width 1.81       ;# diffusion of the generator's nf 4 device
+set inner {-0.83 0.83}    ;# input drains (mid node), cascode drains
+set outer {-1.66 0 1.66}  ;# input sources, cascode sources (mid node)
+set edge_x 55.0
+set edge_bottom -49.5
+set edge_top 31.5
+set row_end 21.6          ;# outer edge of the outermost pair
+set bar_gap [expr {1.5 + 1.64}]   ;# drain bars end this far from x = 0
 
-# ROW OF PAIRS
-# Input devices carry their gate contact at the bottom and cascodes at the top, so the gap between
-# the rows is free for the mid-node straps and the substrate tap. The cascode drains take the two
-# inner columns, which keeps the junction on OUTP and OUTN small. Note that Magic extracts every
-# finger as a device of its own (w 10), so each schematic copy becomes 4 devices in the netlist.
-set fet {w 10 l 0.45 nf 4 guard 0 conn_gates 1 doports 0 viagate 0}
-set count {p 0 n 0 dummy 0}
-for {set k 0} {$k < 10} {incr k} {
+# Gate tracks, Metal2 and Metal3 together: [bottom top]
+set upper_track {-12.0 -9.6}      ;# GP on the left, GN on the right
+set lower_track {-15.6 -13.2}
+set cascode_low {20.0 22.4}       ;# G2P on the left, G2N on the right
+set cascode_high {23.6 26.0}
+
+proc column {k} {
+    global pitch centre_gap
+    return [expr {($k - 4.5) * $pitch - $centre_gap / 2.0}]
+}
+
+# Metal3 bars across each device, bottom to top, alternating the device's two diffusion nets.
+# Each stripe lands on every bar of its own net through 5 Via2 cuts (2.0 mA for 1.5 mA at 2x),
+# so no stripe carries more than 0.68 mA RMS at 2x along its 0.3 um Metal1 and 0.2 um Metal2
+# (0.7 mA) before it reaches a via.
+set bars {{-4.85 -2.65} {-2.35 -0.15} {0.15 2.35} {2.65 4.85}}
+
+# DEVICE ROWS
+# Every gate is contacted at both ends. The far end (input top, cascode bottom) is joined to the
+# near end by a Metal1 and Metal2 strap in the gap on the outer side of the device: 1.13 mA RMS
+# at 2x, Metal1 1.14 um and Metal2 0.9 um (2.9 mA).
+set fet {w 10 l 0.45 nf 4 guard 0 conn_gates 1 doports 0 viagate 0 topc 1 botc 1}
+for {set k 0} {$k < 5} {incr k} {
+    set x [column $k]
     set side [lindex $order $k]
-    dict incr count $side
-    set index [dict get $count $side]
-    set x [expr {($k - 4.5) * $pitch}]
-    place sg13_hv_nmos input_${side}$index $x 0 0 {*}$fet topc 0 botc 1
-    place sg13_hv_nmos cascode_${side}$index $x $cascode_y 0 {*}$fet topc 1 botc 0
+    place sg13_hv_nmos input_l$k $x 0 0 {*}$fet
+    place sg13_hv_nmos cascode_l$k $x $cascode_y 0 {*}$fet
+    place sg13_hv_nmos input_r$k [expr {-$x}] 0 0 {*}$fet
+    place sg13_hv_nmos cascode_r$k [expr {-$x}] $cascode_y 0 {*}$fet
+    set left [expr {$x - $half_width}]
+    set right [expr {$x + $half_width}]
 
-    if {$side eq "dummy"} {
-        # Dummies: every column to VSS, gates tied to their outer columns in Metal1
-        foreach c $columns {
-            rect via2 [expr {$x + $c - 0.18}] -4.6 [expr {$x + $c + 0.18}] 4.6
-            rect m2 [expr {$x + $c - 0.1}] 4.9 [expr {$x + $c + 0.1}] [expr {$cascode_y - 4.9}]
-        }
-        foreach c {-1.66 1.66} {
-            rect m1 [expr {$x + $c - 0.15}] -5.205 [expr {$x + $c + 0.15}] -4.8
-            rect m1 [expr {$x + $c - 0.15}] [expr {$cascode_y + 4.8}] [expr {$x + $c + 0.15}] [expr {$cascode_y + 5.205}]
+    if {$side eq "D"} {
+        # Dummies: stripes and both gate ends of both devices on one Metal2 plate to VSS
+        pair m2 $left -8.6 $right [expr {$cascode_y + 5.9}]
+        pair via2 [expr {$left + 0.1}] -8.5 [expr {$right - 0.1}] -5.6
+        foreach {low high cut_low cut_high} [list -5.9 -5.14 -5.85 -5.4 5.14 5.8 5.35 5.75 \
+                [expr {$cascode_y - 5.8}] [expr {$cascode_y - 5.14}] [expr {$cascode_y - 5.75}] [expr {$cascode_y - 5.35}] \
+                [expr {$cascode_y + 5.14}] [expr {$cascode_y + 5.8}] [expr {$cascode_y + 5.35}] [expr {$cascode_y + 5.75}]] {
+            pair m1 [expr {$x - 1.66}] $low [expr {$x + 1.66}] $high
+            pair via1 [expr {$x - 1.5}] $cut_low [expr {$x + 1.5}] $cut_high
         }
         continue
     }
 
-    # Sources to the VSS plate
-    foreach c $outer {
-        rect via2 [expr {$x + $c - 0.18}] -4.6 [expr {$x + $c + 0.18}] 4.6
-    }
-
-    # Mid node: input inner columns up, cascode outer columns down, 6.3 mA peak, M2 and M3 2 um
-    foreach c $inner {
-        rect m2 [expr {$x + $c - 0.1}] 4.9 [expr {$x + $c + 0.1}] 5.6
-    }
-    foreach c $outer {
-        rect m2 [expr {$x + $c - 0.1}] 7.1 [expr {$x + $c + 0.1}] [expr {$cascode_y - 4.9}]
-    }
-    rect via2 [expr {$x - 1.85}] 5.35 [expr {$x + 1.85}] 7.35
-
-    # Drain columns: 3.2 mA peak each, M3 to M5 0.7 um
-    foreach c $inner {
-        set left [expr {$x + $c - 0.35}]
-        set right [expr {$x + $c + 0.35}]
-        rect via2 [expr {$x + $c - 0.18}] [expr {$cascode_y - 4.6}] [expr {$x + $c + 0.18}] [expr {$cascode_y + 4.6}]
-        rect via3 $left [expr {$cascode_y - 4.6}] $right [expr {$cascode_y + 4.6}]
-        rect via4 $left [expr {$cascode_y - 4.6}] $right [expr {$cascode_y + 4.6}]
-        if {$side eq "p"} {
-            rect via5 $left [expr {$cascode_y + 1.3}] $right [expr {$cascode_y + 4.4}]
-        } else {
-            rect via5 $left [expr {$cascode_y - 4.35}] $right [expr {$cascode_y - 1.25}]
+    # Source and drain stripes: a Via2 row under every bar of the stripe's own net
+    foreach {row stripes_low stripes_high} [list 0 $outer $inner $cascode_y $outer $inner] {
+        foreach bar $bars net {low high low high} {
+            lassign $bar y1 y2
+            pair m3 $left [expr {$row + $y1}] $right [expr {$row + $y2}]
+            foreach c [expr {$net eq "low" ? $stripes_low : $stripes_high}] {
+                pair via2 [expr {$x + $c - 0.18}] [expr {$row + $y1 + 0.1}] [expr {$x + $c + 0.18}] [expr {$row + $y2 - 0.1}]
+            }
         }
     }
 
-    # Gate stubs down to GP and GN, up to G2P and G2N: 2 mA peak each, M1 2 um
-    set gate_y [expr {$side eq "p" ? $gp_y : $gn_y}]
-    set cascode_gate_y [expr {$side eq "p" ? $g2p_y : $g2n_y}]
-    rect m1 [expr {$x - 1.0}] [expr {$gate_y - 1.4}] [expr {$x + 1.0}] -5.045
-    rect m1 [expr {$x - 1.0}] [expr {$cascode_y + 5.045}] [expr {$x + 1.0}] [expr {$cascode_gate_y + 0.9}]
-    rect via1 [expr {$x - 0.9}] [expr {$gate_y - 1.3}] [expr {$x + 0.9}] [expr {$gate_y + 1.3}]
-    rect via1 [expr {$x - 0.9}] [expr {$cascode_gate_y - 0.8}] [expr {$x + 0.9}] [expr {$cascode_gate_y + 0.8}]
+    # VSS: the lowest bar runs down into the VSS plate, the third one reaches it on a Metal4
+    # strip. 3.0 mA RMS at 2x on 1.6 um of Metal4 (3.2 mA) and 12 Via3 cuts a bar.
+    set strip_out [list [expr {$x - 1.85}] [expr {$x - 0.25}]]
+    set strip_in [list [expr {$x + 0.25}] [expr {$x + 1.85}]]
+    pair m3 $left -5.5 $right -2.65
+    pair m4 {*}[lindex $strip_out 0] -5.5 [lindex $strip_out 1] 2.35
+    foreach bar {{-4.85 -2.65} {0.15 2.35}} {
+        pair via3 [lindex $strip_out 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_out 1] [expr {[lindex $bar 1] - 0.1}]
+    }
+
+    # Mid node: input bars 2 and 4 and cascode bars 1 and 3 on a Metal4 strip, and one Metal3
+    # and Metal4 plate across the gap between the rows. 6.0 mA RMS at 2x on 3.6 um of each
+    # (14 mA), 3.0 mA on the 1.6 um strips.
+    pair m4 [lindex $strip_in 0] -2.35 [lindex $strip_in 1] [expr {$cascode_y + 2.35}]
+    pair m3 $left 4.85 $right [expr {$cascode_y - 4.85}]
+    pair m4 $left 4.85 $right [expr {$cascode_y - 5.1}]
+    foreach bar [list {-2.35 -0.15} {2.65 4.85} [list [expr {$cascode_y - 4.85}] [expr {$cascode_y - 2.65}]] \
+                     [list [expr {$cascode_y + 0.15}] [expr {$cascode_y + 2.35}]]] {
+        pair via3 [lindex $strip_in 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_in 1] [expr {[lindex $bar 1] - 0.1}]
+    }
+
+    # Drains: cascode bars 2 and 4 on a Metal4 and Metal5 strip (6.0 mA RMS at 2x, 6.4 mA),
+    # up to the TopMetal1 bar of the device's side through 16 TopVia1 cuts (22 mA), 12 in the
+# middle columns
+    set drain_low [expr {$cascode_y - 4.85}]
+    set drain_high [expr {$cascode_y + 4.85}]
+    pair via4 {*}[lindex $strip_out 0] $drain_low [lindex $strip_out 1] $drain_high
+    foreach bar [list [list [expr {$cascode_y - 2.35}] [expr {$cascode_y - 0.15}]] \
+                     [list [expr {$cascode_y + 2.65}] [expr {$cascode_y + 4.85}]]] {
+        pair via3 [lindex $strip_out 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_out 1] [expr {[lindex $bar 1] - 0.1}]
+    }
+    if {$side eq "P"} {
+        set landing [list [expr {$cascode_y + 1.1}] [expr {$cascode_y + 4.75}]]
+    } else {
+        set landing [list [expr {$cascode_y - 4.75}] [expr {$cascode_y - 1.1}]]
+    }
+    # Next to the crossover the landing stops short of its bar's end (TV1.d)
+    pair via5 [expr {$x - 1.75}] [lindex $landing 0] [expr {min($x + 1.75, -$bar_gap - 0.35)}] [lindex $landing 1]
+
+    # Gate straps in the outer gap, far ends to near ends
+    set strap_m1 [list [expr {$x - 3.17}] [expr {$x - 2.03}]]
+    set strap_m2 [list [expr {$x - 3.05}] [expr {$x - 2.15}]]
+    foreach row [list 0 $cascode_y] sign {1 -1} {
+        set far [expr {$row + $sign * 5.14}]
+        set far_edge [expr {$row + $sign * 5.7}]
+        set near [expr {$row - $sign * 5.14}]
+        set near_edge [expr {$row - $sign * 5.9}]
+        pair m1 [lindex $strap_m1 0] [expr {min($far_edge, $near_edge)}] [lindex $strap_m1 1] [expr {max($far_edge, $near_edge)}]
+        pair via1 {*}[lindex $strap_m2 0] [expr {min($far_edge, $near_edge) + 0.1}] [lindex $strap_m2 1] [expr {max($far_edge, $near_edge) - 0.1}]
+        pair m1 [lindex $strap_m1 0] [expr {min($far, $far_edge)}] $right [expr {max($far, $far_edge)}]
+        pair m1 [lindex $strap_m1 0] [expr {min($near, $near_edge)}] $right [expr {max($near, $near_edge)}]
+    }
+
+    # Near-end stubs to the gate tracks: the full device width of Metal1 (2.25 mA RMS at 2x,
+    # 3.6 mA), joined to the strap on Metal2 beside the gate end only
+    set input_track [expr {$side eq "P" ? $upper_track : $lower_track}]
+    set cascode_track [expr {$side eq "P" ? $cascode_low : $cascode_high}]
+    pair m1 $left [lindex $input_track 0] $right -5.14
+    pair m1 $left [expr {$cascode_y + 5.14}] $right [lindex $cascode_track 1]
+    pair m2 [lindex $strap_m2 0] -6.0 $right -5.25
+    pair via1 [expr {$left + 0.1}] -5.9 [expr {$right - 0.1}] -5.4
+    pair m2 [lindex $strap_m2 0] [expr {$cascode_y + 5.25}] $right [expr {$cascode_y + 6.0}]
+    pair via1 [expr {$left + 0.1}] [expr {$cascode_y + 5.4}] [expr {$right - 0.1}] [expr {$cascode_y + 5.9}]
+    foreach track [list $input_track $cascode_track] {
+        pair via1 [expr {$left + 0.1}] [expr {[lindex $track 0] + 0.2}] [expr {$right - 0.1}] [expr {[lindex $track 1] - 0.2}]
+    }
 }
 
 # SUBSTRATE
-# The tap between the rows keeps every device within 12 um of a tie (LU.b allows 20 um).
-rect psd -48.0 5.65 48.0 7.05
-rect psc -47.8 6.1 47.8 6.6
-rect m1 -48.0 5.9 48.0 6.8
+# The strip between the rows keeps every device within 10 um of a tie (LU.b allows 20 um).
+rect psd -$edge_x 6.0 $edge_x 7.2
+rect psc [expr {0.2 - $edge_x}] 6.3 [expr {$edge_x - 0.2}] 6.9
+rect m1 -$edge_x 6.2 $edge_x 7.0
 foreach {x1 y1 x2 y2} [list -$edge_x $edge_bottom $edge_x [expr {$edge_bottom + 1}] \
                             -$edge_x [expr {$edge_top - 1}] $edge_x $edge_top \
                             -$edge_x $edge_bottom [expr {1 - $edge_x}] $edge_top \
@@ -121,102 +196,109 @@ foreach {x1 y1 x2 y2} [list -$edge_x $edge_bottom $edge_x [expr {$edge_bottom + 
     rect m1 $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
 }
-rect m1 -53.0 5.9 -48.0 6.8
-rect m1 48.0 5.9 53.0 6.8
 
 # VSS PLATE
-# 25 mA DC (a quarter of cell B's 75 mA plus margin), 12.5 mA to each edge. M3 and M4 9.2 um
-# carry 36 mA each at 2 mA/um.
-rect via3 -$edge_x -4.6 $edge_x 4.6
-foreach x [list -$edge_x [expr {$edge_x - 1}]] {
-    rect via1 [expr {$x + 0.2}] -4.4 [expr {$x + 0.8}] 4.4
-    rect via2 [expr {$x + 0.2}] -4.4 [expr {$x + 0.8}] 4.4
-}
-tag VSS metal4 -$edge_x -4.6 [expr {1 - $edge_x}] 4.6
-tag VSS metal4 [expr {$edge_x - 1}] -4.6 $edge_x 4.6
+# Metal3 to Metal5 below the input row, 3.5 um (21 mA). Both sides' sources, 29 mA average and
+# 33 mA RMS at 2x, half to each edge.
+rect via3 -$edge_x -9.0 $edge_x -5.5
+rect via4 -$edge_x -9.0 $edge_x -5.5
+pair via1 [expr {0.2 - $edge_x}] -8.8 [expr {0.8 - $edge_x}] -5.7
+pair via2 [expr {0.2 - $edge_x}] -8.8 [expr {0.8 - $edge_x}] -5.7
+tag VSS metal4 -$edge_x -9.0 [expr {1 - $edge_x}] -5.5
+tag VSS metal4 [expr {$edge_x - 1}] -9.0 $edge_x -5.5
 
-# DRAIN STRAPS
-# 25 mA peak a side at 3.3 V and IP1dB + 3 dB (85 mA in cell B, a quarter plus margin), 12.5 mA
-# RMS. TopMetal1 bars 4 um carry 60 mA at 15 mA/um; TopMetal2 risers 4 um carry 64 mA at
-# 16 mA/um; 4 TopVia2 at 10 mA each. Rated at 105 C, above the junction temperature.
-set bar_x [expr {3.5 * $pitch + 2.0}]
-rect m6 -$bar_x [expr {$cascode_y + 0.85}] $bar_x [expr {$cascode_y + 4.85}]
-rect m6 -$bar_x [expr {$cascode_y - 4.8}] $bar_x [expr {$cascode_y - 0.8}]
-rect m7 -9.0 [expr {$cascode_y + 0.85}] -5.0 $edge_top
-rect m7 5.0 [expr {$cascode_y - 4.8}] 9.0 $edge_top
-rect via6 -9.0 [expr {$cascode_y + 0.85}] -5.0 [expr {$cascode_y + 4.85}]
-rect via6 5.0 [expr {$cascode_y - 4.8}] 9.0 [expr {$cascode_y - 0.8}]
-tag OUTP metal7 -9.0 [expr {$edge_top - 1}] -5.0 $edge_top
-tag OUTN metal7 5.0 [expr {$edge_top - 1}] 9.0 $edge_top
+# DRAIN BARS
+# TopMetal1 bars of 4 um over the cascode row (60 mA), the upper one OUTP on the left and OUTN on
+# the right. Worst segment 16 mA RMS at 2x. They change places at the centre, OUTN on TopMetal1
+# and OUTP on TopMetal2, so that the two nets stay mirror images.
+set low_bar [list [expr {$cascode_y - 5.0}] [expr {$cascode_y - 1.0}]]
+set high_bar [list [expr {$cascode_y + 1.0}] [expr {$cascode_y + 5.0}]]
+rect m6 -$row_end [lindex $high_bar 0] -$bar_gap [lindex $high_bar 1]
+rect m6 $bar_gap [lindex $low_bar 0] $row_end [lindex $low_bar 1]
+rect m6 -$row_end [lindex $low_bar 0] 1.5 [lindex $low_bar 1]
+rect m6 -1.5 [lindex $low_bar 0] 1.5 [lindex $high_bar 1]
+rect m6 -1.5 [lindex $high_bar 0] $row_end [lindex $high_bar 1]
+rect m7 -8.5 [lindex $high_bar 0] 1.5 [lindex $high_bar 1]
+rect m7 -1.5 [lindex $low_bar 0] 1.5 [lindex $high_bar 1]
+rect m7 -1.5 [lindex $low_bar 0] 8.5 [lindex $low_bar 1]
+rect via6 -8.5 [lindex $high_bar 0] -4.0 [lindex $high_bar 1]
+rect via6 4.0 [lindex $low_bar 0] 8.5 [lindex $low_bar 1]
+
+# Exits to the upper edge: TopMetal2 4 um (64 mA) for 20.7 mA RMS and 14.5 mA average at 2x,
+# four TopVia2 cuts (40 mA)
+pair m7 -15.0 [lindex $high_bar 0] -11.0 $edge_top
+pair via6 -15.0 [lindex $high_bar 0] -11.0 [lindex $high_bar 1]
+tag OUTP metal7 -15.0 [expr {$edge_top - 1}] -11.0 $edge_top
+tag OUTN metal7 11.0 [expr {$edge_top - 1}] 15.0 $edge_top
 
 # GATE TRACKS
-# No DC. At 3.3 V and IP1dB + 3 dB each input coupling capacitor passes about 8 mA peak (5.7 mA
-# RMS) into its gate track, so M2 3 um (6 mA at 2 mA/um). Each cascode gate passes about 5 mA
-# peak (3.5 mA RMS) into its capacitor, so M2 2 um.
-set track_x [expr {4.5 * $pitch}]
-rect m2 -$track_x [expr {$gp_y - 1.5}] $track_x [expr {$gp_y + 1.5}]
-rect m2 -$track_x [expr {$gn_y - 1.5}] $track_x [expr {$gn_y + 1.5}]
-rect m2 -34.0 [expr {$g2p_y - 1.0}] $track_x [expr {$g2p_y + 1.0}]
-rect m2 -$track_x [expr {$g2n_y - 1.0}] 34.0 [expr {$g2n_y + 1.0}]
+# Metal2 and Metal3 of 2.4 um (9.6 mA), 1.2 um apart. Input gates: 9.0 mA RMS a side at 2x,
+# worst segment 6.8 mA. Cascode gates: 7.7 mA RMS, all of it from the capacitor at the outer
+# end. In the crossover at x = 0 the P net runs on Metal2 and the N net on Metal3 (4.8 mA) for
+# the 4.5 mA that crosses.
+proc crossover {left right} {
+    lassign $left l1 l2
+    lassign $right r1 r2
+    set cross 2.1
+    rect m2 -$cross $l1 1.5 $l2
+    rect m2 -1.5 [expr {min($l1, $r1)}] 1.5 [expr {max($l2, $r2)}]
+    rect m2 -1.5 $r1 $cross $r2
+    rect m3 -$cross $r1 1.5 $r2
+    rect m3 -1.5 [expr {min($l1, $r1)}] 1.5 [expr {max($l2, $r2)}]
+    rect m3 -1.5 $l1 $cross $l2
+}
+set cross 2.1
+foreach track [list $upper_track $lower_track $cascode_high] {
+    pair via2 -$row_end [lindex $track 0] -$cross [lindex $track 1]
+}
+pair via2 -35.3 [lindex $cascode_low 0] -$cross [lindex $cascode_low 1]
+crossover $upper_track $lower_track
+crossover $cascode_low $cascode_high
 
 # CASCODE GATE NETWORK
-# Each side: cap_cmim to VSS beside its cascodes, rppd from VG2 above it.
-foreach {sign side} {-1 p 1 n} {
-    set cx [expr {$sign * 38.6}]
-    set track [expr {$side eq "p" ? $g2p_y : $g2n_y}]
-    place cap_cmim cascode_cap_$side $cx 4.9 0 w 23.5 l 23.5 doports 0
-    place rppd cascode_res_$side $cx 23.6 90 w 1 l 10 bar 0 guard 0 doports 0
-
-    # Bottom plate down to the VSS plate
-    set near [expr {$sign * 25.65}]
-    set far [expr {$sign * 26.45}]
-    rect via4 [expr {min($near, $far)}] -4.4 [expr {max($near, $far)}] 4.4
-
-    # Top plate to the gate track through a stack beside the capacitor, 4 TopVia1 and 16 of each via
-    set stack [expr {$sign * 29.5}]
-    rect m6 [expr {$stack - 1.45}] 16.0 [expr {$stack + 1.45}] [expr {$track + 1.45}]
-    foreach via {via5 via4 via3 via2} {
-        rect $via [expr {$stack - 1.0}] [expr {$track - 0.95}] [expr {$stack + 1.0}] [expr {$track + 0.95}]
-    }
-
-    # Resistor ends: inner to the gate track, outer to VG2
-    set inner_end [expr {$cx - $sign * 5.28}]
-    set outer_end [expr {$cx + $sign * 5.28}]
-    rect m2 [expr {$inner_end - 0.3}] $track [expr {$inner_end + 0.3}] 23.9
-    rect m2 [expr {$outer_end - 0.3}] 23.3 [expr {$outer_end + 0.3}] 28.8
-    rect via2 [expr {$outer_end - 0.3}] 28.2 [expr {$outer_end + 0.3}] 28.8
+# Each side: cap_cmim beside the rows, its bottom plate on the VSS plate, its top plate up to the
+# end of the cascode gate track through 8 TopVia1 and 32 of each lower via. The rppd runs
+# from the track's end to the VG2 strap above.
+place cap_cmim cascode_cap_p -40.35 6.0 0 w 23.5 l 23.5 doports 0
+place cap_cmim cascode_cap_n 40.35 6.0 0 w 23.5 l 23.5 doports 0
+place rppd cascode_res_p -40.0 24.4 90 w 1 l 10 bar 0 guard 0 doports 0
+place rppd cascode_res_n 40.0 24.4 90 w 1 l 10 bar 0 guard 0 doports 0
+pair m6 -33.5 17.0 -29.5 [expr {[lindex $cascode_low 1] + 0.5}]
+foreach via {via5 via4 via3} {
+    pair $via -33.3 [expr {[lindex $cascode_low 0] + 0.2}] -29.7 [expr {[lindex $cascode_low 1] - 0.2}]
 }
+pair m2 -35.02 [lindex $cascode_low 0] -34.42 24.7
+pair m2 -45.58 24.1 -44.98 29.8
+pair via2 -45.58 29.2 -44.98 29.8
 
-# VG2 bias only, M3 1.5 um
-rect m3 -45.0 27.8 45.0 29.3
-tag VG2 metal3 -1.0 27.8 1.0 29.3
+# VG2 carries the resistors' DC only, Metal3 1.5 um
+rect m3 -46.0 28.3 46.0 29.8
+rect m3 -1.0 28.3 1.0 $edge_top
+tag VG2 metal3 -1.0 [expr {$edge_top - 1}] 1.0 $edge_top
 
 # INPUT COUPLING AND SELA BIAS
-foreach {sign side track} [list -1 p $gp_y 1 n $gn_y] {
-    set cx [expr {$sign * 18.6}]
-    place cap_cmim input_cap_$side $cx -25.6 0 w 30 l 30 doports 0
-    place rppd select_res_$side [expr {$sign * 1.4}] -16.6 0 w 0.5 l 6 bar 0 guard 0 doports 0
-
-    # Bottom plate up to its gate track, M5 2.6 um and 25 of each via
-    set stack [expr {$sign * 10.0}]
-    rect m5 [expr {$stack - 1.3}] -10.5 [expr {$stack + 1.3}] [expr {$track + 1.3}]
-    foreach via {via4 via3 via2} {
-        rect $via [expr {$stack - 1.2}] [expr {$track - 1.2}] [expr {$stack + 1.2}] [expr {$track + 1.2}]
-    }
-
-    # Top plate down to the INP or INN port
-    set port [expr {$sign * 18.6}]
-    rect m6 [expr {$port - 2.0}] $edge_bottom [expr {$port + 2.0}] -39.0
-    tag [expr {$side eq "p" ? "INP" : "INN"}] metal6 [expr {$port - 2.0}] $edge_bottom [expr {$port + 2.0}] [expr {$edge_bottom + 1}]
-
-    # SelA resistor: top end to its gate track in M3, bottom end to the SELA strap
-    set rx [expr {$sign * 1.4}]
-    rect via2 [expr {$rx - 0.3}] -13.6 [expr {$rx + 0.3}] -13.0
-    rect m3 [expr {$rx - 0.3}] -13.6 [expr {$rx + 0.3}] [expr {$track + 0.3}]
-    rect via2 [expr {$rx - 0.3}] [expr {$track - 0.25}] [expr {$rx + 0.3}] [expr {$track + 0.25}]
+# Bottom plates rise on Metal5 of 5 um (10 mA) to the GP and GN tracks, through 40 Via3
+# and Via4 cuts; top plates go down to INP and INN on TopMetal1 4 um.
+place cap_cmim input_cap_p -19.8 -31.8 0 w 30 l 30 doports 0
+place cap_cmim input_cap_n 19.8 -31.8 0 w 30 l 30 doports 0
+pair m5 -14.5 -16.5 -9.5 [lindex $upper_track 1]
+foreach via {via4 via3} {
+    pair $via -14.3 [expr {[lindex $upper_track 0] + 0.2}] -9.7 [expr {[lindex $upper_track 1] - 0.2}]
 }
-rect m2 -1.8 -20.3 1.8 -19.6
-rect m2 -0.4 $edge_bottom 0.4 -19.6
+pair m6 -21.8 $edge_bottom -17.8 -46.0
+tag INP metal6 -21.8 $edge_bottom -17.8 [expr {$edge_bottom + 1}]
+tag INN metal6 17.8 $edge_bottom 21.8 [expr {$edge_bottom + 1}]
+
+# SelA resistors between the capacitors: upper end to the bottom plate, lower end to SELA
+place rppd select_res_p -2.0 -21.0 0 w 0.5 l 6 bar 0 guard 0 doports 0
+place rppd select_res_n 2.0 -21.0 0 w 0.5 l 6 bar 0 guard 0 doports 0
+pair m5 -4.4 -18.4 -2.7 -17.3
+pair m2 -4.2 -18.2 -1.82 -17.55
+foreach via {via2 via3 via4} {
+    pair $via -4.1 -18.2 -2.9 -17.55
+}
+rect m2 -2.2 -24.65 2.2 -23.9
+rect m2 -0.4 $edge_bottom 0.4 -23.9
 tag SELA metal2 -0.4 $edge_bottom 0.4 [expr {$edge_bottom + 1}]
 
 select top cell
