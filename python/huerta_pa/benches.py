@@ -19,11 +19,10 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 PROJECT_SPICE = ("spice/huerta_pa.spice", "spice/passives.spice", "spice/antenna_switch.spice")
 
-# Compression staircase: coarse far below compression, 0.5 dB from cell A's turn-on through the
-# 1 dB point, 1 dB past it. The top level must sit 3 dB past the input 1 dB point at every
-# corner, or analyse() fails.
-STAIRCASE_DBM = ([-10.0, -5.0, 0.0, 2.0, 3.5] + [4.5 + 0.5 * step for step in range(13)]
-                 + [11.5, 12.5, 13.5, 14.5, 15.5])
+# Compression staircase: coarse far below compression, then 0.5 dB from cell A's turn-on to the
+# top, so that the stress level lands within 0.5 dB of IP1dB + 3 dB. The top level must sit 3 dB
+# past the input 1 dB point at every corner, or analyse() fails.
+STAIRCASE_DBM = [-10.0, -5.0, 0.0, 2.0, 3.5] + [4.5 + 0.5 * step for step in range(22)]
 DWELL_CYCLES = 30
 MEASURE_CYCLES = 8
 
