@@ -57,8 +57,9 @@ def dwells(count, dwell):
 
 def level_spans(count, dwell, start=0.0):
     """(start, end) of each level of a staircase."""
-    ends = start + np.cumsum(dwells(count, dwell))
-    return [(float(end - length), float(end)) for end, length in zip(ends, dwells(count, dwell))]
+    lengths = dwells(count, dwell)
+    ends = start + np.cumsum(lengths)
+    return [(float(end - length), float(end)) for end, length in zip(ends, lengths)]
 
 
 def staircase(levels_dbm, dwell, ramp, start=0.0):
