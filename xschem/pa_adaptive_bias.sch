@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Detector coupling, 54 fF against about 30 fF
-of M1 gate, so M1 sees two thirds of the gate swing
-and turns on near IP1dB less 4 dB} -60 -190 0 0 0.3 0.3 {}
+T {Detector coupling, 24 fF against about 30 fF
+of M1 gate, so M1 sees under half of the gate swing
+and cell A turns on near IP1dB less 4 dB, above the
+6 dB back-off level and past cell B's own expansion} -60 -190 0 0 0.3 0.3 {}
 T {Detector M1, a few uA a side at rest
 mirrored from the V1 tap. Each side is two
 5 um halves, drawn as a common-centroid
@@ -116,15 +117,15 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=SELA}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CD1
 model=cap_cmim
-w=6u
-l=6u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD2
 model=cap_cmim
-w=6u
-l=6u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }
@@ -204,7 +205,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RRET
 w=1u
-l=4.3u
+l=10.75u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -213,8 +214,8 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1700 0 0 {name=M3
 l=0.45u
-w=20u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

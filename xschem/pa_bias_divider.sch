@@ -10,15 +10,19 @@ current that cell B does not expand in class AB
 at fast process and 85 C. The
 5.4 pF bypass is large because the balun centre tap
 carries the gates' common-mode second harmonic.} -60 -190 0 0 0.3 0.3 {}
-T {V2 near VPOL, so the full-on bias of cell A
-tracks cell B. 0.3 mA keeps it stiff while
-M2 and the detector pull-up draw from it.} -60 150 0 0 0.3 0.3 {}
+T {V2, cell A's full-on gate bias, set by M2L at high
+density and taken out through follower M2F, so the
+tap holds within 2 % while the adaptive path draws up
+to 0.4 mA from it. M2R replicates M2F at 1/16 of its
+current and M2S sinks 16 times the reference, so the
+follower's gate-source drop cancels. About 50 uA
+reference and 0.8 mA follower at 3.0 V.} -60 150 0 0 0.3 0.3 {}
 T {V1, 20 uA into 200 um puts the
 detector gate just under threshold} -60 490 0 0 0.3 0.3 {}
-T {VB0, 0.1 mA into 500 um keeps cell A in class C
-at rest. The current is five times V1's because
-SelA's return pushes up to 0.2 mA into this tap
-during a burst, and its recovery sets the decay.} -60 830 0 0 0.3 0.3 {}
+T {VB0, 0.6 mA into 3000 um keeps cell A in class C
+at rest. The tap sits deep in weak inversion at about
+three times the 0.2 mA that SelA's return and M3 push
+into it during a burst, so it rises by under 3 %.} -60 830 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=VDD}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N 0 30 0 60 {lab=VPOL}
@@ -37,14 +41,14 @@ N 460 30 460 60 {lab=VSS}
 C {lab_pin.sym} 460 60 3 0 {name=l8 sig_type=std_logic lab=VSS}
 N 0 310 0 280 {lab=VDD}
 C {lab_pin.sym} 0 280 1 0 {name=l9 sig_type=std_logic lab=VDD}
-N 0 370 0 400 {lab=V2}
-C {lab_pin.sym} 0 400 3 0 {name=l10 sig_type=std_logic lab=V2}
-N 280 310 280 280 {lab=V2}
-C {lab_pin.sym} 280 280 1 0 {name=l11 sig_type=std_logic lab=V2}
+N 0 370 0 400 {lab=V2R}
+C {lab_pin.sym} 0 400 3 0 {name=l10 sig_type=std_logic lab=V2R}
+N 280 310 280 280 {lab=V2L}
+C {lab_pin.sym} 280 280 1 0 {name=l11 sig_type=std_logic lab=V2L}
 N 280 370 280 400 {lab=VSS}
 C {lab_pin.sym} 280 400 3 0 {name=l12 sig_type=std_logic lab=VSS}
-N 240 340 200 340 {lab=V2}
-C {lab_pin.sym} 200 340 0 0 {name=l13 sig_type=std_logic lab=V2}
+N 240 340 200 340 {lab=V2L}
+C {lab_pin.sym} 200 340 0 0 {name=l13 sig_type=std_logic lab=V2L}
 N 280 340 370 340 {lab=VSS}
 C {lab_pin.sym} 370 340 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N 460 310 460 280 {lab=V2}
@@ -114,18 +118,18 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R2
-w=1u
-l=27u
+w=0.5u
+l=45u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 340 0 0 {name=M2
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 340 0 0 {name=M2L
 l=0.45u
-w=32u
-ng=4
+w=1.2u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -163,7 +167,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1020 0 0 {name=RB
 w=0.5u
-l=46u
+l=7.7u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -172,8 +176,8 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1020 0 0 {name=MB
 l=0.45u
-w=500u
-ng=50
+w=3000u
+ng=300
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -279,3 +283,62 @@ m=1
 spiceprefix=X
 }
 C {opin.sym} -300 240 0 0 {name=p7 lab=VG2}
+N 740 310 740 280 {lab=V2R}
+C {lab_pin.sym} 740 280 1 0 {name=l200 sig_type=std_logic lab=V2R}
+N 740 370 740 400 {lab=V2L}
+C {lab_pin.sym} 740 400 3 0 {name=l201 sig_type=std_logic lab=V2L}
+N 700 340 660 340 {lab=V2R}
+C {lab_pin.sym} 660 340 0 0 {name=l202 sig_type=std_logic lab=V2R}
+N 740 340 830 340 {lab=VSS}
+C {lab_pin.sym} 830 340 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 0 {name=M2R
+l=0.45u
+w=50u
+ng=5
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1000 310 1000 280 {lab=VDD}
+C {lab_pin.sym} 1000 280 1 0 {name=l204 sig_type=std_logic lab=VDD}
+N 1000 370 1000 400 {lab=V2}
+C {lab_pin.sym} 1000 400 3 0 {name=l205 sig_type=std_logic lab=V2}
+N 960 340 920 340 {lab=V2R}
+C {lab_pin.sym} 920 340 0 0 {name=l206 sig_type=std_logic lab=V2R}
+N 1000 340 1090 340 {lab=VSS}
+C {lab_pin.sym} 1090 340 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 340 0 0 {name=M2F
+l=0.45u
+w=800u
+ng=80
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1260 310 1260 280 {lab=V2}
+C {lab_pin.sym} 1260 280 1 0 {name=l208 sig_type=std_logic lab=V2}
+N 1260 370 1260 400 {lab=VSS}
+C {lab_pin.sym} 1260 400 3 0 {name=l209 sig_type=std_logic lab=VSS}
+N 1220 340 1180 340 {lab=V2L}
+C {lab_pin.sym} 1180 340 0 0 {name=l210 sig_type=std_logic lab=V2L}
+N 1260 340 1350 340 {lab=VSS}
+C {lab_pin.sym} 1350 340 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 340 0 0 {name=M2S
+l=0.45u
+w=19.2u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1500 310 1500 280 {lab=V2R}
+C {lab_pin.sym} 1500 280 1 0 {name=l212 sig_type=std_logic lab=V2R}
+N 1500 370 1500 400 {lab=VSS}
+C {lab_pin.sym} 1500 400 3 0 {name=l213 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 340 0 0 {name=C2R
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X
+}
