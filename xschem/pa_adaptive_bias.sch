@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Detector coupling, 24 fF against about 30 fF
-of M1 gate, so M1 sees under half of the gate swing
-and cell A turns on near IP1dB less 4 dB, above the
-6 dB back-off level and past cell B's own expansion} -60 -190 0 0 0.3 0.3 {}
+T {Detector coupling, about 19 fF against about 30 fF
+of M1 gate. Cell A turns on near IP1dB less 3 dB,
+above the 6 dB back-off level, and the later turn-on
+keeps the gain expansion under 1 dB at ff_hot} -60 -190 0 0 0.3 0.3 {}
 T {Detector M1, a few uA a side at rest
 mirrored from the V1 tap. Each side is two
 5 um halves, drawn as a common-centroid
@@ -17,21 +17,20 @@ against M2's gate (about 2 pF) and a small MIM,
 about 12 ns. G2 idles at V2, which holds M2 off.
 A pull-up to VDD put 4 V across M1's gate and
 drain at a packet start.} -60 490 0 0 0.3 0.3 {}
-T {M2 in its own well at V2. Its gate has only V2
-less one threshold of headroom, and it must hold
-SelA at 0.8 of its span against the 1.2 kohm
-return at ss_cold, hence 1000 um.} -60 830 0 0 0.3 0.3 {}
-T {SelA return to VB0, 1.2 kohm. With cell A's gate
-network it sets the decay tail, under 50 ns at ss_hot.
-Lower values lift VB0 further during a burst, and the
-VB0 tap then recovers more slowly than SelA.} -60 1170 0 0 0.3 0.3 {}
+T {M2 in its own well at V2. The follower tap holds
+V2 near 1.1 V, so M2 has about a volt of drive at
+full swing and 500 um holds SelA at 0.93 of its
+span against the return at every corner.} -60 830 0 0 0.3 0.3 {}
+T {SelA return to VB0, about 3.6 kohm. With cell A's
+gate network it sets the decay tail, 44 ns at ss_hot.
+Lower values push more current into the VB0 tap
+during a burst and lift it past 3 %.} -60 1170 0 0 0.3 0.3 {}
 T {Discharge device M3, source on SELA, gate on VSS,
 drain and n-well on VB0 (bulk tied to drain in metal).
-The channel opens near the top of the span, where SelA
-passes one PMOS threshold, so it clips SelA's kick when
-the drive stops and starts the decay. 20 um draws about
-14 uA at ss_cold, little beside M2's current there, and
-about 27 uA at ff_hot, where it trims the top of SelA.} -60 1510 0 0 0.3 0.3 {}
+The channel opens near the top of the span and clips
+SelA's kick when the drive stops. 2 um peaks near
+40 uA at ss_hot. Wider devices drained a quarter of a
+milliamp into VB0 once V2 was raised.} -60 1510 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=INP}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=INP}
 N 0 30 0 60 {lab=DP}
@@ -117,15 +116,15 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=SELA}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CD1
 model=cap_cmim
-w=4u
-l=4u
+w=3.5u
+l=3.5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD2
 model=cap_cmim
-w=4u
-l=4u
+w=3.5u
+l=3.5u
 m=1
 spiceprefix=X
 }
@@ -197,15 +196,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1020 0 0 {name=M2
 l=0.45u
-w=1000u
-ng=100
+w=500u
+ng=50
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RRET
 w=1u
-l=10.75u
+l=12.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -214,7 +213,7 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1700 0 0 {name=M3
 l=0.45u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -19,9 +19,9 @@ follower's gate-source drop cancels. About 50 uA
 reference and 0.8 mA follower at 3.0 V.} -60 150 0 0 0.3 0.3 {}
 T {V1, 20 uA into 200 um puts the
 detector gate just under threshold} -60 490 0 0 0.3 0.3 {}
-T {VB0, 0.6 mA into 3000 um keeps cell A in class C
+T {VB0, 0.8 mA into 4000 um keeps cell A in class C
 at rest. The tap sits deep in weak inversion at about
-three times the 0.2 mA that SelA's return and M3 push
+four times the 0.2 mA that SelA's return and M3 push
 into it during a burst, so it rises by under 3 %.} -60 830 0 0 0.3 0.3 {}
 N 0 -30 0 -60 {lab=VDD}
 C {lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -167,7 +167,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 1020 0 0 {name=RB
 w=0.5u
-l=7.7u
+l=5.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -176,8 +176,8 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1020 0 0 {name=MB
 l=0.45u
-w=3000u
-ng=300
+w=4000u
+ng=400
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
