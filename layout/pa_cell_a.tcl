@@ -70,10 +70,12 @@ proc column {k} {
     return [expr {($k - 4.5) * $pitch - $centre_gap / 2.0}]
 }
 
-# Metal3 bars across each device, bottom to top, alternating the device's two diffusion nets.
-# Each stripe lands on every bar of its own net through 5 Via2 cuts (2.0 mA for 1.5 mA at 2x),
-# so no stripe carries more than 0.68 mA RMS at 2x along its 0.3 um Metal1 and 0.2 um Metal2
-# (0.7 mA) before it reaches a via.
+# Bars across each device, bottom to top, alternating the device's two diffusion nets. Each
+# stripe lands on every bar of its own net through 5 Via2 cuts (2.0 mA for 1.5 mA at 2x), so no
+# stripe carries more than 0.68 mA RMS at 2x along its 0.3 um Metal1 and 0.2 um Metal2 (0.7 mA)
+# before it reaches a via. The cascode drain bars are drawn on Metal4 over Via2 and Via3 stacks,
+# because Metal3 drain bars 0.3 um from the mid-node bars coupled the drain back to the cascode
+# source and made the amplifier unstable near 6 GHz.
 set bars {{-4.85 -2.65} {-2.35 -0.15} {0.15 2.35} {2.65 4.85}}
 
 # DEVICE ROWS
@@ -108,9 +110,18 @@ for {set k 0} {$k < 5} {incr k} {
     foreach {row stripes_low stripes_high} [list 0 $outer $inner $cascode_y $outer $inner] {
         foreach bar $bars net {low high low high} {
             lassign $bar y1 y2
-            pair m3 $left [expr {$row + $y1}] $right [expr {$row + $y2}]
+            set drain [expr {$row != 0 && $net eq "high"}]
+            if {$drain} {
+                pair m4 $left [expr {$row + $y1 + 0.05}] [expr {$x + 1.05}] [expr {$row + $y2 - 0.05}]
+            } else {
+                pair m3 $left [expr {$row + $y1}] $right [expr {$row + $y2}]
+            }
             foreach c [expr {$net eq "low" ? $stripes_low : $stripes_high}] {
-                pair via2 [expr {$x + $c - 0.18}] [expr {$row + $y1 + 0.1}] [expr {$x + $c + 0.18}] [expr {$row + $y2 - 0.1}]
+                set cut [list [expr {$x + $c - 0.18}] [expr {$row + $y1 + 0.1}] [expr {$x + $c + 0.18}] [expr {$row + $y2 - 0.1}]]
+                pair via2 {*}$cut
+                if {$drain} {
+                    pair via3 {*}$cut
+                }
             }
         }
     }
@@ -125,26 +136,32 @@ for {set k 0} {$k < 5} {incr k} {
         pair via3 [lindex $strip_out 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_out 1] [expr {[lindex $bar 1] - 0.1}]
     }
 
-    # Mid node: input bars 2 and 4 and cascode bars 1 and 3 on a Metal4 strip, and one Metal3
-    # and Metal4 plate across the gap between the rows. 6.0 mA RMS at 2x on 3.6 um of each
-    # (14 mA), 3.0 mA on the 1.6 um strips.
-    pair m4 [lindex $strip_in 0] -2.35 [lindex $strip_in 1] [expr {$cascode_y + 2.35}]
+    # Mid node: input bars 2 and 4 and cascode bar 1 on a Metal4 strip, and one Metal3 and
+    # Metal4 plate across the gap between the rows. 6.0 mA RMS at 2x on 3.6 um of each (14 mA),
+    # 3.0 mA on the 1.6 um strips. Cascode bar 3 reaches bar 1 on a 1 um Metal3 and Metal4 link
+    # beside the device (3.0 mA, 4 mA).
+    pair m4 [lindex $strip_in 0] -2.35 [lindex $strip_in 1] [expr {$cascode_y - 2.65}]
     pair m3 $left 4.85 $right [expr {$cascode_y - 4.85}]
     pair m4 $left 4.85 $right [expr {$cascode_y - 5.1}]
-    foreach bar [list {-2.35 -0.15} {2.65 4.85} [list [expr {$cascode_y - 4.85}] [expr {$cascode_y - 2.65}]] \
-                     [list [expr {$cascode_y + 0.15}] [expr {$cascode_y + 2.35}]]] {
+    foreach bar [list {-2.35 -0.15} {2.65 4.85} [list [expr {$cascode_y - 4.85}] [expr {$cascode_y - 2.65}]]] {
         pair via3 [lindex $strip_in 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_in 1] [expr {[lindex $bar 1] - 0.1}]
     }
+    set link [list [expr {$x + 1.6}] [expr {$x + 2.6}]]
+    pair m3 $right [expr {$cascode_y - 4.85}] [lindex $link 1] [expr {$cascode_y - 2.65}]
+    pair m3 $right [expr {$cascode_y + 0.15}] [lindex $link 1] [expr {$cascode_y + 2.35}]
+    pair m3 [lindex $link 0] [expr {$cascode_y - 4.85}] [lindex $link 1] [expr {$cascode_y + 2.35}]
+    pair via3 [expr {$x + 1.7}] [expr {$cascode_y - 4.75}] [expr {$x + 2.5}] [expr {$cascode_y + 2.25}]
 
-    # Drains: cascode bars 2 and 4 on a Metal4 and Metal5 strip (6.0 mA RMS at 2x, 6.4 mA),
-    # up to the TopMetal1 bar of the device's side through 16 TopVia1 cuts (22 mA), 12 in the
-# middle columns
+    # Drains: cascode bars 2 and 4 joined by a 1.6 um Metal5 strip, which carries one bar's
+    # 3.0 mA RMS at 2x (3.2 mA), up to the TopMetal1 bar of the device's side through 12 TopVia1
+    # cuts (16.8 mA for 6.0 mA). The landing stops 1.1 um right of the device centre, clear of
+    # the mid-node link.
     set drain_low [expr {$cascode_y - 4.85}]
     set drain_high [expr {$cascode_y + 4.85}]
-    pair via4 {*}[lindex $strip_out 0] $drain_low [lindex $strip_out 1] $drain_high
+    pair m5 {*}[lindex $strip_out 0] $drain_low [lindex $strip_out 1] $drain_high
     foreach bar [list [list [expr {$cascode_y - 2.35}] [expr {$cascode_y - 0.15}]] \
                      [list [expr {$cascode_y + 2.65}] [expr {$cascode_y + 4.85}]]] {
-        pair via3 [lindex $strip_out 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_out 1] [expr {[lindex $bar 1] - 0.1}]
+        pair via4 [lindex $strip_out 0] [expr {[lindex $bar 0] + 0.1}] [lindex $strip_out 1] [expr {[lindex $bar 1] - 0.1}]
     }
     if {$side eq "P"} {
         set landing [list [expr {$cascode_y + 1.1}] [expr {$cascode_y + 4.75}]]
@@ -152,7 +169,7 @@ for {set k 0} {$k < 5} {incr k} {
         set landing [list [expr {$cascode_y - 4.75}] [expr {$cascode_y - 1.1}]]
     }
     # Next to the crossover the landing stops short of its bar's end (TV1.d)
-    pair via5 [expr {$x - 1.75}] [lindex $landing 0] [expr {min($x + 1.75, -$bar_gap - 0.35)}] [lindex $landing 1]
+    pair via5 [expr {$x - 1.75}] [lindex $landing 0] [expr {min($x + 1.1, -$bar_gap - 0.35)}] [lindex $landing 1]
 
     # Gate straps in the outer gap, far ends to near ends
     set strap_m1 [list [expr {$x - 3.17}] [expr {$x - 2.03}]]

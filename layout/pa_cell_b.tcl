@@ -89,19 +89,28 @@ for {set i 0} {$i < $columns} {incr i} {
     gate_straps $x $yi
     gate_straps $x $yc
 
-    # Inner stripes, two fingers each (1.77 mA RMS), widened to 0.56 um of Metal2. The via rows
-    # cover half a stripe, so a stripe carries at most 0.97 mA along its length, against 1.42 mA
-    # for its 0.3 um Metal1 and 0.56 um Metal2. The outer stripes carry one finger.
-    foreach y [list $yi $yc] {
-        for {set k 1} {$k < 8} {incr k} {
-            set centre [expr {$x + 0.15 + 0.83 * $k}]
-            rect m2 [expr {$centre - 0.28}] [expr {$y + 0.9}] [expr {$centre + 0.28}] [expr {$y + 9.84}]
+    # Inner stripes, two fingers each (1.77 mA RMS). The via rows cover half a stripe, so a
+    # stripe carries at most 0.97 mA along its length. The input stripes are widened to 0.56 um
+    # of Metal2 over their full length (1.42 mA with the 0.3 um Metal1). The cascode stripes are
+    # widened to 0.4 um (1.1 mA) only where they carry more than the 0.7 mA of the kit's 0.2 um
+    # Metal2 and 0.3 um Metal1, that is over the 1.5 um to 1.7 um next to their via rows.
+    # Full-length widening left drain and mid-node stripes 0.27 um apart and fed the drain back
+    # to the cascode source. The outer stripes carry one finger.
+    for {set k 1} {$k < 8} {incr k} {
+        set centre [expr {$x + 0.15 + 0.83 * $k}]
+        rect m2 [expr {$centre - 0.28}] [expr {$yi + 0.9}] [expr {$centre + 0.28}] [expr {$yi + 9.84}]
+        if {$k % 2} {
+            rect m2 [expr {$centre - 0.2}] [expr {$yc + 4.2}] [expr {$centre + 0.2}] [expr {$yc + 5.7}]
+        } else {
+            rect m2 [expr {$centre - 0.2}] [expr {$yc + 4.8}] [expr {$centre + 0.2}] [expr {$yc + 6.5}]
         }
     }
 
     # Drains on the inner stripes, as the schematic's junction areas assume. The mid node joins
     # the input's inner stripes to the cascode's outer ones on a 6.94 um Metal3 plate (7.1 mA
-    # RMS, 13.9 mA), ten Via2 cuts a stripe (4 mA).
+    # RMS, 13.9 mA), ten Via2 cuts a stripe (4 mA). Each cascode drain stripe rises on its own
+    # 0.56 um Metal3 pad, ten Via2 and ten Via3 cuts (4 mA for 1.77 mA), to the Metal4 riser.
+    # A Metal3 drain plate would lie over the mid-node stripes.
     foreach k {1 3 5 7} {
         lassign [stripe $x $k] left right
         rect via2 $left [expr {$yi + 5.6}] $right [expr {$yi + 9.7}]
@@ -113,7 +122,11 @@ for {set i 0} {$i < $columns} {incr i} {
         rect via2 $left [expr {$yc + 1.0}] $right [expr {$yc + 4.9}]
     }
     rect m3 $x [expr {$yi + 5.5}] [expr {$x + $width}] [expr {$yc + 5.0}]
-    rect m3 $x [expr {$yc + 5.5}] [expr {$x + $width}] [expr {$yc + 10.0}]
+    foreach k {1 3 5 7} {
+        set centre [expr {$x + 0.15 + 0.83 * $k}]
+        rect m3 [expr {$centre - 0.28}] [expr {$yc + 5.5}] [expr {$centre + 0.28}] [expr {$yc + 10.0}]
+        rect via3 [expr {$centre - 0.18}] [expr {$yc + 5.6}] [expr {$centre + 0.18}] [expr {$yc + 9.7}]
+    }
 }
 
 # VSS
@@ -203,7 +216,7 @@ rect via2 [expr {$xc + 2.1}] [expr {$g2_lower + 0.3}] [expr {$xc + 2.85}] [expr 
 
 # DRAINS
 # 56.6 mA RMS a side, 7.1 mA RMS a column. Each column rises on 6 um of Metal4 (12 mA) to a
-# 5 um TopMetal1 track (75 mA), through Via3 and TopVia1 arrays of 5.8 um by 4 um. The two
+# 5 um TopMetal1 track (75 mA), through Via4 and TopVia1 arrays of 5.8 um by 4 um. The two
 # columns beside the axis keep their arrays 3.3 um clear of it, away from the jog.
 set out_lower [expr {$g2_upper + 7.0}]
 set out_upper [expr {$out_lower + 7.5}]
@@ -211,7 +224,6 @@ for {set i 1} {$i < $columns - 1} {incr i} {
     set x [column $i]
     set low [level $i $out_upper $out_lower]
     rect m4 [expr {$x + 0.47}] [expr {$yc + 5.5}] [expr {$x + 6.47}] [expr {$low + 5.0}]
-    rect via3 [expr {$x + 0.57}] [expr {$yc + 5.6}] [expr {$x + 6.37}] [expr {$yc + 9.9}]
     set via_left [expr {max($x + 0.57, $i == $columns / 2 ? $xc + 3.3 : 0)}]
     set via_right [expr {min($x + 6.37, $i == $columns / 2 - 1 ? $xc - 3.3 : $cell_width)}]
     rect via4 $via_left [expr {$low + 0.5}] $via_right [expr {$low + 4.5}]
