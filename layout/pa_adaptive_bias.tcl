@@ -1,11 +1,12 @@
 load pa_adaptive_bias -silent
 snap internal
 
-# In the compression bench at tt, 3.3 V and IP1dB + 3 dB the voltages across RPU and RRET give
-# 135 uA through RPU and the detector and 93 uA through RRET, most of M2's current (V2 0.76 V).
-# With V2 raised to 1.05 V they stay under V2 / RPU = 0.2 mA and (V2 - VB0) / RRET = 0.4 mA, which
-# a Metal2 to Metal4 strap of minimum width and two via cuts carry (2 mA/um, 0.4 mA a cut). The
-# wide straps are for resistance and matching, not current density.
+# V2 comes from the follower tap at about 1.12 V (tt) and VB0 sits near 0.6 V. RPU (about
+# 5.3 kohm) then carries at most V2 / RPU = 0.21 mA and RRET (about 3.6 kohm) at most
+# (V2 - VB0) / RRET = 0.15 mA. Cell A takes SelA through resistors into MOS gates and draws no
+# steady current, so M2 sources at most RRET's current plus M3's peak of about 40 uA (ss_hot),
+# under 0.2 mA. A Metal2 to Metal4 strap of minimum width and two via cuts carries that
+# (2 mA/um, 0.4 mA a cut). The wide straps are for resistance and matching, not current density.
 
 # RESISTORS
 # Each runs along its own lane with room for four times its length, so that only these numbers
@@ -13,7 +14,7 @@ snap internal
 set rpu_w 0.5
 set rpu_l 10.0            ;# lane for 40 um
 set rret_w 1.0
-set rret_l 4.3            ;# lane for 17.2 um
+set rret_l 12.9           ;# lane for 17.2 um
 
 # DIMENSIONS
 set cell_width 92.0
@@ -103,16 +104,16 @@ rect via1 40.05 1.25 40.95 1.9
 set res_y 12.54
 set cap_y 6.6
 foreach {side cap_x res_x track_low track_high tab_x1 tab_x2} {
-    P 6.6 14.0 22.4 23.2 10.2 12.0
-    N 85.4 78.0 23.8 24.6 80.0 81.8
+    P 6.6 14.0 22.4 23.2 8.95 12.0
+    N 85.4 78.0 23.8 24.6 80.0 83.05
 } {
-    device cap_cmim cd[string tolower $side] $cap_x $cap_y w 6 l 6
+    device cap_cmim cd[string tolower $side] $cap_x $cap_y w 3.5 l 3.5
     device rppd rd[string tolower $side] $res_x $res_y w 0.5 l 20 bar 0 guard 0
 
     # Bottom plate to the gate track on Metal4
     set riser_x1 [expr {$side eq "P" ? 10.4 : 80.1}]
-    rect m5 $tab_x1 4.0 $tab_x2 9.0
-    rect via4 [expr {$riser_x1 + 0.1}] 4.2 [expr {$riser_x1 + 1.4}] 8.8
+    rect m5 $tab_x1 4.25 $tab_x2 8.95
+    rect via4 [expr {$riser_x1 + 0.1}] 4.4 [expr {$riser_x1 + 1.4}] 8.8
     rect m4 $riser_x1 4.1 [expr {$riser_x1 + 1.5}] $track_high
     rect via3 [expr {$riser_x1 + 0.1}] [expr {$track_low + 0.1}] [expr {$riser_x1 + 1.4}] [expr {$track_high - 0.1}]
 
@@ -130,8 +131,8 @@ rect m3 13.6 2.0 78.4 2.6     ;# V1
 rect m3 [expr {$xc - 0.5}] 0 [expr {$xc + 0.5}] 2.6
 
 # Top plates to the inputs at the lower edge
-rect m6 5.0 0 8.2 5.0
-rect m6 83.8 0 87.0 5.0
+rect m6 5.0 0 8.2 6.0
+rect m6 83.8 0 87.0 6.0
 
 # G2
 # One Metal4 riser from RPU's lane past the detector's drains to CENV and M2's gate bar
@@ -169,40 +170,40 @@ rect via3 66.1 $tab_low 67.4 $tab_high
 rect m3 69.0 $tab_low 71.3 $tab_high
 rect via3 69.1 $tab_low 70.4 $tab_high
 
-# M3 in its own n-well: source (SELA) on the middle stripe, drains and the well's ring (VB0)
-# joined on Metal3, gate bar to VSS.
+# M3 in its own n-well: source (SELA) on the left stripe, drain and the well's ring (VB0) on
+# the right one, each on its own Metal3 strap, gate bar to VSS.
 set x 62.0
-device sg13_hv_pmos m3 $x $y_middle w 10 l 0.45 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
-foreach left [list [expr {$x - 0.93}] [expr {$x + 0.73}]] {
-    rect via2 $left [expr {$y_middle - 3.8}] [expr {$left + 0.2}] [expr {$y_middle - 1.6}]
-}
-rect via2 [expr {$x - 0.1}] [expr {$y_middle - 0.6}] [expr {$x + 0.1}] [expr {$y_middle + 3.8}]
+device sg13_hv_pmos m3 $x $y_middle w 2 l 0.45 nf 1 guard 1 conn_gates 1 viasrc 80 viadrn 80
+rect via2 [expr {$x - 0.515}] [expr {$y_middle + 0.1}] [expr {$x - 0.315}] [expr {$y_middle + 0.75}]
+rect via2 [expr {$x + 0.315}] [expr {$y_middle - 0.75}] [expr {$x + 0.515}] [expr {$y_middle - 0.2}]
 
-# VB0: drains, ring and the riser down to RRET
-rect m1 [expr {$x + 1.26}] [expr {$y_middle - 3.9}] [expr {$x + 1.9}] [expr {$y_middle - 1.5}]
-rect via1 [expr {$x + 1.4}] [expr {$y_middle - 3.8}] [expr {$x + 1.9}] [expr {$y_middle - 1.6}]
-rect via2 [expr {$x + 1.4}] [expr {$y_middle - 3.8}] [expr {$x + 1.9}] [expr {$y_middle - 1.6}]
-rect m3 [expr {$x - 1.1}] [expr {$y_middle - 3.9}] 70.5 [expr {$y_middle - 1.5}]
-rect via3 69.1 [expr {$y_middle - 3.8}] 70.4 [expr {$y_middle - 1.6}]
+# VB0: drain, ring and the riser down to RRET
+rect m1 [expr {$x + 0.845}] [expr {$y_middle - 1.3}] [expr {$x + 1.6}] [expr {$y_middle - 0.35}]
+rect via1 [expr {$x + 1.1}] [expr {$y_middle - 1.25}] [expr {$x + 1.55}] [expr {$y_middle - 0.4}]
+rect via2 [expr {$x + 1.1}] [expr {$y_middle - 1.25}] [expr {$x + 1.55}] [expr {$y_middle - 0.4}]
+rect m3 [expr {$x + 0.265}] [expr {$y_middle - 1.4}] 70.5 [expr {$y_middle - 0.15}]
+rect via3 69.1 [expr {$y_middle - 1.3}] 70.4 [expr {$y_middle - 0.3}]
 rect m4 69.0 [expr {$y_rret + 0.3}] 70.5 $cell_height
 
 # SELA: source and the riser down to RRET
-rect m3 [expr {$x - 1.1}] [expr {$y_middle - 0.7}] 67.5 [expr {$y_middle + 3.9}]
-rect via3 66.1 [expr {$y_middle - 0.6}] 67.4 [expr {$y_middle + 3.8}]
+rect m3 [expr {$x - 0.565}] [expr {$y_middle + 0.1}] 67.5 [expr {$y_middle + 1.4}]
+rect via3 66.1 [expr {$y_middle + 0.2}] 67.4 [expr {$y_middle + 1.3}]
 rect m4 66.0 [expr {$y_rret + 0.3}] 67.5 $cell_height
 
 # Gate bar to VSS on a Metal3 bus to the ring on the right
-rect m2 [expr {$x - 0.5}] [expr {$y_middle + 5.12}] [expr {$x + 0.5}] 40.8
+rect m2 [expr {$x - 0.5}] [expr {$y_middle + 1.1}] [expr {$x + 0.5}] 40.8
 rect via2 [expr {$x - 0.5}] 40.0 [expr {$x + 0.5}] 40.8
 rect m3 [expr {$x - 0.5}] 40.0 91.8 40.8
 stack via2 90.0 40.05 90.8 40.75
 rect m1 89.8 40.0 91.8 40.8
 
 # M2
-# 100 fingers of 10 um in one n-well. Even stripes are drains (SELA), odd ones sources (V2),
+# 50 fingers of 10 um in one n-well. Even stripes are drains (SELA), odd ones sources (V2),
 # each set on its own Metal3 strap. The lower gate bar takes G2.
-device sg13_hv_pmos m2 $xc $y_m2 w 10 l 0.45 nf 100 guard 1 conn_gates 1 viasrc 80 viadrn 80
-for {set j -50} {$j <= 50} {incr j} {
+set m2_fingers 50
+set m2_half [expr {0.83 * $m2_fingers / 2.0}]
+device sg13_hv_pmos m2 $xc $y_m2 w 10 l 0.45 nf $m2_fingers guard 1 conn_gates 1 viasrc 80 viadrn 80
+for {set j [expr {-$m2_fingers / 2}]} {$j <= $m2_fingers / 2} {incr j} {
     set left [expr {$xc + 0.83 * $j - 0.1}]
     if {$j % 2 == 0} {
         rect via2 $left [expr {$y_m2 - 3.8}] [expr {$left + 0.2}] [expr {$y_m2 - 0.6}]
@@ -210,8 +211,11 @@ for {set j -50} {$j <= 50} {incr j} {
         rect via2 $left [expr {$y_m2 + 0.6}] [expr {$left + 0.2}] [expr {$y_m2 + 3.8}]
     }
 }
-rect m3 4.4 [expr {$y_m2 - 3.9}] 87.6 [expr {$y_m2 - 0.5}]
-rect m3 4.4 [expr {$y_m2 + 0.5}] 87.6 [expr {$y_m2 + 3.9}]
+set strap_left [expr {$xc - $m2_half - 0.1}]
+set strap_right [expr {$xc + $m2_half + 0.1}]
+# The drain strap runs out to the SELA riser on both sides to stay symmetric.
+rect m3 [expr {$xc - 21.5}] [expr {$y_m2 - 3.9}] [expr {$xc + 21.5}] [expr {$y_m2 - 0.5}]
+rect m3 $strap_left [expr {$y_m2 + 0.5}] $strap_right [expr {$y_m2 + 3.9}]
 rect via3 66.1 [expr {$y_m2 - 3.8}] 67.4 [expr {$y_m2 - 0.6}]
 
 # Gate bar to the G2 riser
@@ -225,11 +229,13 @@ rect m4 53.5 [expr {$y_rpu + 0.3}] 55.0 $cell_height
 rect via3 53.6 [expr {$y_m2 + 0.6}] 54.9 [expr {$y_m2 + 3.8}]
 # The ring is widened outwards only, since its inner edge already sits at the Metal1 spacing
 # of a wide line from the first stripe.
-foreach {left right} {3.4 4.07 87.93 88.6} {
+set ring_inner [expr {$m2_half + 0.43}]
+foreach {left right} [list [expr {$xc - $ring_inner - 0.67}] [expr {$xc - $ring_inner}] \
+        [expr {$xc + $ring_inner}] [expr {$xc + $ring_inner + 0.67}]] {
     rect m1 $left [expr {$y_m2 + 0.6}] $right [expr {$y_m2 + 3.8}]
     rect via1 [expr {$left + 0.05}] [expr {$y_m2 + 0.7}] [expr {$right - 0.12}] [expr {$y_m2 + 3.7}]
     rect via2 [expr {$left + 0.05}] [expr {$y_m2 + 0.7}] [expr {$right - 0.12}] [expr {$y_m2 + 3.7}]
-    rect m3 [expr {min($left, 4.4)}] [expr {$y_m2 + 0.5}] [expr {max($right, 87.6)}] [expr {$y_m2 + 3.9}]
+    rect m3 [expr {min($left, $strap_left)}] [expr {$y_m2 + 0.5}] [expr {max($right, $strap_right)}] [expr {$y_m2 + 3.9}]
 }
 
 # SUBSTRATE TAPS
