@@ -135,7 +135,7 @@ and signoff holds it to the schematic and to Magic's capacitance.
 |---|---|---|---|---|---|
 | `pa_cell_b` | 249.4 x 70.5 um | 32 | 256 fingers and 32 dummy fingers | 32 and one dummy | `signoff/pa_cell_b.toml`, function gain, 9.19 dB at ss_hot |
 | `pa_cell_a` | 108.1 x 72.6 um | 16 | 64 fingers and 16 dummy fingers | 16 and one dummy | `signoff/pa_cell_a.toml`, OCP1dB, 17.80 dBm at ss_hot |
-| `pa_adaptive_bias` | 92 x 59 um | 6 | 106 fingers | 6 | `signoff/pa_adaptive_bias.toml`, turn-on sigma, 0.109 dB at ss_cold |
+| `pa_adaptive_bias` | 92 x 59 um | 6 | 55 fingers | 6 | `signoff/pa_adaptive_bias.toml`, turn-on sigma, 0.082 dB at ss_cold |
 
 ![Cell B](doc/pa_cell_b_layout.png)
 
