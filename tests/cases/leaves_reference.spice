@@ -2,8 +2,8 @@
 * the schematics. tests/test_netlist.py compares every build with it.
 
 .subckt pa_adaptive_bias INP INN V1 V2 VB0 SELA VSS
-XCD1 INP DP cap_cmim w=6u l=6u m=1
-XCD2 INN DN cap_cmim w=6u l=6u m=1
+XCD1 INP DP cap_cmim w=3.5u l=3.5u m=1
+XCD2 INN DN cap_cmim w=3.5u l=3.5u m=1
 XRD1 V1 DP VSS rppd w=0.5u l=20u m=1 b=0
 XRD2 V1 DN VSS rppd w=0.5u l=20u m=1 b=0
 XM1A1 G2 DP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
@@ -12,23 +12,23 @@ XM1A2 G2 DP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 XM1B2 G2 DN VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 XRPU V2 G2 VSS rppd w=0.5u l=10u m=1 b=0
 XCENV G2 VSS cap_cmim w=10u l=10u m=1
-XM2 SELA G2 V2 V2 sg13_hv_pmos w=1000u l=0.45u ng=100 m=1
-XRRET SELA VB0 VSS rppd w=1u l=4.3u m=1 b=0
-XM3 VB0 VSS SELA VB0 sg13_hv_pmos w=20u l=0.45u ng=2 m=1
+XM2 SELA G2 V2 V2 sg13_hv_pmos w=500u l=0.45u ng=50 m=1
+XRRET SELA VB0 VSS rppd w=1u l=12.9u m=1 b=0
+XM3 VB0 VSS SELA VB0 sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 .ends
 
 .subckt pa_bias_divider VDD VSS VPOL V1 V2 VB0 VG2
 XRP VDD VPOL VSS rppd w=1u l=60u m=1 b=0
 XMP VPOL VPOL VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 m=1
 XCP VPOL VSS cap_cmim w=60u l=60u m=1
-XR2 VDD V2 VSS rppd w=1u l=27u m=1 b=0
-XM2 V2 V2 VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 m=1
+XR2 VDD V2R VSS rppd w=0.5u l=45u m=1 b=0
+XM2L V2L V2L VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
 XC2 V2 VSS cap_cmim w=50u l=50u m=1
 XR1 VDD V1 VSS rppd w=0.5u l=230u m=1 b=0
 XM1 V1 V1 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1
 XC1 V1 VSS cap_cmim w=20u l=20u m=1
-XRB VDD VB0 VSS rppd w=0.5u l=46u m=1 b=0
-XMB VB0 VB0 VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50 m=1
+XRB VDD VB0 VSS rppd w=0.5u l=5.8u m=1 b=0
+XMB VB0 VB0 VSS VSS sg13_hv_nmos w=4000u l=0.45u ng=400 m=1
 XCB VB0 VSS cap_cmim w=30u l=30u m=1
 XRG VDD VG2 VSS rppd w=1u l=80u m=1 b=0
 XMG1 VG2 VG2 G2A VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
@@ -36,6 +36,10 @@ XMG2 G2A G2A G2B VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XMG3 G2B G2B G2C VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XMG4 G2C G2C VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XCG VG2 VSS cap_cmim w=30u l=30u m=1
+XM2R V2R V2R V2L VSS sg13_hv_nmos w=50u l=0.45u ng=5 m=1
+XM2F VDD V2R V2 VSS sg13_hv_nmos w=800u l=0.45u ng=80 m=1
+XM2S V2 V2L VSS VSS sg13_hv_nmos w=19.2u l=0.45u ng=2 m=1
+XC2R V2R VSS cap_cmim w=10u l=10u m=1
 .ends
 
 .subckt pa_cell_a INP INN OUTP OUTN SELA VG2 VSS
