@@ -307,3 +307,118 @@ the model was brought up. The final figures at every corner are in doc/datasheet
   the EVM with the lags is within 0.11 dB of the EVM with SelA settled at every corner, so the
   spread does not move ``evm_db``; a record whose envelope moves within a few ns would need
   both stages.
+
+Bias taps that sagged under drive
+---------------------------------
+
+Runs outside CI on the drawn cells (tt, 3.0 V, extracted) showed V2 falling from 0.870 V at
+rest to 0.741 V under drive, and VB0 rising from 0.600 V to 0.631 V. The V2 tap was a
+resistor-fed diode, and the adaptive path drew more from it than its own bias current. SelA
+rose through only 48 % of its rest span, and the adaptive bias added 0.11 dB of OCP1dB over
+cell A held off. The row ``adaptive_range`` still read 0.83 because it divided by the sagging
+V2.
+
+- V2 now comes out of a source follower (M2F, 800 um) whose gate sits on a replica (M2R) of it
+  at 1/16 of its current, on top of a 1.2 um level diode (M2L). A 16:1 mirror (M2S) sinks the
+  follower's bias, so the follower's gate-source drop cancels and V2 sits at about 1.12 V at
+  tt. The tap costs about 0.85 mA.
+- VB0 is fed 0.8 mA into 4000 um (before 0.6 mA into 3000 um), so it sits in weak inversion at
+  about four times what SelA's return and M3 push into it during a burst.
+- The SelA return is 3.6 kohm (before 1.2 kohm), which lightens the VB0 tap and sets the decay
+  together with cell A's gate network.
+- The discharge device M3 was 20 um. Once V2 was raised it conducted over much of the span
+  and drained about a quarter of a milliamp into VB0 (a 20 um sg13_hv_pmos gives 218 uA at
+  1.0 V, tt). It is now 2 um and peaks near 40 uA at ss_hot.
+
+The compression bench prints both taps' droop against their rest values (the -10 dBm level),
+and the project row ``tap_droop`` holds the worse of the two to 3 % up to IP1dB + 3 dB at every
+corner and both supplies. With a 3000 um VB0 device and a 1.2 kohm return the schematic still
+gave 4.1 % at ff_hot, which the 0.8 mA tap and the lighter return brought to 2.5 %.
+
+Levels read before SelA settled
+-------------------------------
+
+With V2 stiff and higher, SelA takes longer to reach its level, and 30 cycles a level left it
+moving by tens of millivolts at the turn-on step, which reads the flatness low. Each level of
+the compression and back-off staircases is now checked for SelA's drift over its measured
+window. A staircase with any level over 2 mV is run again with the drifting levels held four
+times longer, at most three runs, and the bench fails if a level still drifts. The rerun stops
+one level past IP1dB + 3 dB, because the figures are read below that. Levels below cell A's
+turn-on keep the base dwell.
+
+Back-off payoff
+---------------
+
+The stretch row compares PAE at the adaptive state's OCP1dB less 6 dB against cell A forced
+on, at equal output power. With the first-cut taps it read 0.04 points (CI's run on the drawn
+cells). Forced cell A adds gain, so at equal output the drive and cell B's rectified current
+are lower and most of cell A's current is given back. The lever is a stiff, higher V2, so that
+cell A once on draws much current for little gm, with a turn-on point above the back-off level
+and below IP1dB. Each attempt was sized from the supply-current difference at equal output in
+a short staircase before any cell was redrawn.
+
+The attempts below were run outside CI at tt and 3.0 V, with the divider and adaptive bias
+schematics of each attempt, the power cells of the previous drawing extracted, and a staircase
+of 14 levels held 80 cycles each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - V2 (V)
+     - Detector coupling
+     - Payoff (points)
+     - Gain expansion (dB)
+   * - 1
+     - 1.03
+     - 6 um
+     - +1.02
+     - 1.42
+   * - 2
+     - 1.08
+     - 4.5 um
+     - +1.43
+     - 0.96
+   * - 3
+     - 1.12
+     - 4 um
+     - +1.87
+     - 0.70
+   * - kept
+     - 1.12
+     - 3.5 um
+     - +1.78
+     - 0.63
+
+Attempt 1 turned cell A on too early, and the gain expanded past the 1.4 dB margin. Attempt
+3 met the stretch row on the schematic, but at ff_hot its VB0 droop was 4.1 % and its
+flatness 1.46 dB at 3.3 V. The kept design turns on later (3.5 um coupling), feeds VB0 harder,
+and halves M2 to 500 um, since the stiff V2 gives M2 about a volt of drive. In the same run it
+drew 5.65 mA less than cell A forced on at the back-off output, and SelA was still at rest
+there. OCP1dB over cell A held off stayed at 0.46 dB, because the output saturates near
+19.4 dBm.
+
+One attempt was made at a higher saturated output. The output series capacitors were cut to
+36.25 um and the shunt capacitor raised to 25.70 um, which moves the drain load from 111 ohm
+to 90 ohm differential. In the same kind of run the output at +12 dBm rose from 19.40 dBm to
+19.84 dBm and OCP1dB from 18.79 dBm to 19.46 dBm, but the gain fell from 11.42 dB to 10.80 dB,
+the expansion grew to 1.06 dB, and the OCP1dB over cell A held off fell to 0.34 dB (held off
+19.12 dBm). The load line was kept at 111 ohm.
+
+Stability lost in the redraw
+----------------------------
+
+The power cells redrawn for current and P/N balance failed ``stability_k`` in CI's run, 0.13
+at ss_cold and 0.26 at tt, with the minimum at 6 to 7.5 GHz instead of 100 MHz. Swapping the
+merged netlists one cell at a time (sparam bench, tt) gave 0.95 with the old cell B and 0.49
+with the old cell A, and scaling only cell B's output-to-mid-node capacitance by 0.69 gave
+1.00. The drain metal of both cells had been laid over and beside the mid-node stripes (cell B
+152 fF a side against 105 fF before, cell A 47 fF against 27 fF), which closes a capacitive
+path from drain to source around each cascode. The extraction has no resistance, so only the
+capacitance was involved.
+
+The drain straps now leave the cascode stripes on their own Metal3 pads up to the Metal4
+risers (cell B) and on Metal4 bars joined on Metal5 (cell A). Cell B's output-to-mid coupling
+is 100 fF a side and cell A's 34 fF, and K is 1.065 to 1.106 at the five corners with its
+minimum at 100 MHz again (sparam bench, extracted, before CI's run). Each further fF of
+output-to-mid coupling costs roughly 0.01 to 0.02 of K at ss_cold.
