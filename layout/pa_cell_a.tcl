@@ -5,12 +5,14 @@ drc off
 # Straps are sized by the kit's current density limits for 105 C (Metal1 1 mA/um, Metal2 to
 # Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA, TopVia1 1.4 mA,
 # TopVia2 10 mA a cut). The kit gives no RMS limit, so RMS currents are held to the same figures.
-# Currents were measured in the compression bench at tt, 3.3 V and IP1dB + 3 dB (11.5 dBm), and
-# every width below is chosen for twice the measured figure, because the raised on-state bias
-# of cell A roughly doubles its current. Measured a side: 24.5 mA peak, 7.3 mA average and
-# 10.3 mA RMS of drain current; a column 7.6 mA peak, 1.9 mA average, 3.0 mA RMS; the input gates
-# 7.5 mA peak and 4.5 mA RMS, the cascode gates 7.9 mA peak and 3.9 mA RMS. VSS carries both sides,
-# 14.6 mA average and 16.7 mA RMS.
+# Currents were measured in the whole PA with V2 held by its follower tap, at tt, 3.3 V and
+# IP1dB + 3 dB (12 dBm), over the last 8 RF cycles of the level. A side carries 27 mA peak,
+# 10.7 mA average and 14.1 mA RMS of drain current. A column carries 6.9 mA peak, 2.7 mA average
+# and 3.5 mA RMS at the drain, 3.7 mA RMS at the mid node and 4.1 mA RMS at the source. The input
+# gates take 10.7 mA peak and 5.5 mA RMS a side (1.0 mA RMS a column), the cascode gates 8.0 mA
+# peak and 3.7 mA RMS (0.9 mA a column). VSS carries both sides, 21.5 mA average and 23.3 mA RMS.
+# At ff_hot, 3.3 V and 13 dBm (IP1dB + 2.4 dB) the input gates take 9 % more and no other figure
+# is more than 4 % higher.
 
 proc rect {type x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -71,8 +73,8 @@ proc column {k} {
 }
 
 # Bars across each device, bottom to top, alternating the device's two diffusion nets. Each
-# stripe lands on every bar of its own net through 5 Via2 cuts (2.0 mA for 1.5 mA at 2x), so no
-# stripe carries more than 0.68 mA RMS at 2x along its 0.3 um Metal1 and 0.2 um Metal2 (0.7 mA)
+# stripe lands on every bar of its own net through 5 Via2 cuts (2.0 mA for 1.0 mA), so no
+# stripe carries more than 0.46 mA RMS along its 0.3 um Metal1 and 0.2 um Metal2 (0.7 mA)
 # before it reaches a via. The cascode drain bars are drawn on Metal4 over Via2 and Via3 stacks,
 # because Metal3 drain bars 0.3 um from the mid-node bars coupled the drain back to the cascode
 # source and made the amplifier unstable near 6 GHz.
@@ -80,8 +82,8 @@ set bars {{-4.85 -2.65} {-2.35 -0.15} {0.15 2.35} {2.65 4.85}}
 
 # DEVICE ROWS
 # Every gate is contacted at both ends. The far end (input top, cascode bottom) is joined to the
-# near end by a Metal1 and Metal2 strap in the gap on the outer side of the device: 1.13 mA RMS
-# at 2x, Metal1 1.14 um and Metal2 0.9 um (2.9 mA).
+# near end by a Metal1 and Metal2 strap in the gap on the outer side of the device: 0.5 mA RMS,
+# Metal1 1.14 um and Metal2 0.9 um (2.9 mA).
 set fet {w 10 l 0.45 nf 4 guard 0 conn_gates 1 doports 0 viagate 0 topc 1 botc 1}
 for {set k 0} {$k < 5} {incr k} {
     set x [column $k]
@@ -127,7 +129,7 @@ for {set k 0} {$k < 5} {incr k} {
     }
 
     # VSS: the lowest bar runs down into the VSS plate, the third one reaches it on a Metal4
-    # strip. 3.0 mA RMS at 2x on 1.6 um of Metal4 (3.2 mA) and 12 Via3 cuts a bar.
+    # strip. 2.1 mA RMS on 1.6 um of Metal4 (3.2 mA) and 12 Via3 cuts a bar (4.8 mA).
     set strip_out [list [expr {$x - 1.85}] [expr {$x - 0.25}]]
     set strip_in [list [expr {$x + 0.25}] [expr {$x + 1.85}]]
     pair m3 $left -5.5 $right -2.65
@@ -137,9 +139,9 @@ for {set k 0} {$k < 5} {incr k} {
     }
 
     # Mid node: input bars 2 and 4 and cascode bar 1 on a Metal4 strip, and one Metal3 and
-    # Metal4 plate across the gap between the rows. 6.0 mA RMS at 2x on 3.6 um of each (14 mA),
-    # 3.0 mA on the 1.6 um strips. Cascode bar 3 reaches bar 1 on a 1 um Metal3 and Metal4 link
-    # beside the device (3.0 mA, 4 mA).
+    # Metal4 plate across the gap between the rows. 3.7 mA RMS on 3.6 um of each (14 mA), 1.9 mA
+    # on the 1.6 um strips. Cascode bar 3 reaches bar 1 on a 1 um Metal3 and Metal4 link beside
+    # the device (1.9 mA, 4 mA).
     pair m4 [lindex $strip_in 0] -2.35 [lindex $strip_in 1] [expr {$cascode_y - 2.65}]
     pair m3 $left 4.85 $right [expr {$cascode_y - 4.85}]
     pair m4 $left 4.85 $right [expr {$cascode_y - 5.1}]
@@ -153,8 +155,8 @@ for {set k 0} {$k < 5} {incr k} {
     pair via3 [expr {$x + 1.7}] [expr {$cascode_y - 4.75}] [expr {$x + 2.5}] [expr {$cascode_y + 2.25}]
 
     # Drains: cascode bars 2 and 4 joined by a 1.6 um Metal5 strip, which carries one bar's
-    # 3.0 mA RMS at 2x (3.2 mA), up to the TopMetal1 bar of the device's side through 12 TopVia1
-    # cuts (16.8 mA for 6.0 mA). The landing stops 1.1 um right of the device centre, clear of
+    # 1.8 mA RMS (3.2 mA), up to the TopMetal1 bar of the device's side through 12 TopVia1
+    # cuts (16.8 mA for 3.5 mA). The landing stops 1.1 um right of the device centre, clear of
     # the mid-node link.
     set drain_low [expr {$cascode_y - 4.85}]
     set drain_high [expr {$cascode_y + 4.85}]
@@ -185,7 +187,7 @@ for {set k 0} {$k < 5} {incr k} {
         pair m1 [lindex $strap_m1 0] [expr {min($near, $near_edge)}] $right [expr {max($near, $near_edge)}]
     }
 
-    # Near-end stubs to the gate tracks: the full device width of Metal1 (2.25 mA RMS at 2x,
+    # Near-end stubs to the gate tracks: the full device width of Metal1 (1.0 mA RMS,
     # 3.6 mA), joined to the strap on Metal2 beside the gate end only
     set input_track [expr {$side eq "P" ? $upper_track : $lower_track}]
     set cascode_track [expr {$side eq "P" ? $cascode_low : $cascode_high}]
@@ -215,8 +217,8 @@ foreach {x1 y1 x2 y2} [list -$edge_x $edge_bottom $edge_x [expr {$edge_bottom + 
 }
 
 # VSS PLATE
-# Metal3 to Metal5 below the input row, 3.5 um (21 mA). Both sides' sources, 29 mA average and
-# 33 mA RMS at 2x, half to each edge.
+# Metal3 to Metal5 below the input row, 3.5 um (21 mA). Both sides' sources, 21.5 mA average
+# and 23.3 mA RMS, half to each edge.
 rect via3 -$edge_x -9.0 $edge_x -5.5
 rect via4 -$edge_x -9.0 $edge_x -5.5
 pair via1 [expr {0.2 - $edge_x}] -8.8 [expr {0.8 - $edge_x}] -5.7
@@ -226,7 +228,7 @@ tag VSS metal4 [expr {$edge_x - 1}] -9.0 $edge_x -5.5
 
 # DRAIN BARS
 # TopMetal1 bars of 4 um over the cascode row (60 mA), the upper one OUTP on the left and OUTN on
-# the right. Worst segment 16 mA RMS at 2x. They change places at the centre, OUTN on TopMetal1
+# the right. A side's 14.1 mA RMS at most. They change places at the centre, OUTN on TopMetal1
 # and OUTP on TopMetal2, so that the two nets stay mirror images.
 set low_bar [list [expr {$cascode_y - 5.0}] [expr {$cascode_y - 1.0}]]
 set high_bar [list [expr {$cascode_y + 1.0}] [expr {$cascode_y + 5.0}]]
@@ -241,7 +243,7 @@ rect m7 -1.5 [lindex $low_bar 0] 8.5 [lindex $low_bar 1]
 rect via6 -8.5 [lindex $high_bar 0] -4.0 [lindex $high_bar 1]
 rect via6 4.0 [lindex $low_bar 0] 8.5 [lindex $low_bar 1]
 
-# Exits to the upper edge: TopMetal2 4 um (64 mA) for 20.7 mA RMS and 14.5 mA average at 2x,
+# Exits to the upper edge: TopMetal2 4 um (64 mA) for 14.1 mA RMS and 10.7 mA average,
 # four TopVia2 cuts (40 mA)
 pair m7 -15.0 [lindex $high_bar 0] -11.0 $edge_top
 pair via6 -15.0 [lindex $high_bar 0] -11.0 [lindex $high_bar 1]
@@ -249,10 +251,10 @@ tag OUTP metal7 -15.0 [expr {$edge_top - 1}] -11.0 $edge_top
 tag OUTN metal7 11.0 [expr {$edge_top - 1}] 15.0 $edge_top
 
 # GATE TRACKS
-# Metal2 and Metal3 of 2.4 um (9.6 mA), 1.2 um apart. Input gates: 9.0 mA RMS a side at 2x,
-# worst segment 6.8 mA. Cascode gates: 7.7 mA RMS, all of it from the capacitor at the outer
-# end. In the crossover at x = 0 the P net runs on Metal2 and the N net on Metal3 (4.8 mA) for
-# the 4.5 mA that crosses.
+# Metal2 and Metal3 of 2.4 um (9.6 mA), 1.2 um apart. Input gates: 5.5 mA RMS a side, worst
+# segment three columns (4.2 mA). Cascode gates: 3.7 mA RMS, all of it from the capacitor at the
+# outer end. In the crossover at x = 0 the P net runs on Metal2 and the N net on Metal3 (4.8 mA)
+# for the 2.8 mA that crosses.
 proc crossover {left right} {
     lassign $left l1 l2
     lassign $right r1 r2
@@ -274,7 +276,8 @@ crossover $cascode_low $cascode_high
 
 # CASCODE GATE NETWORK
 # Each side: cap_cmim beside the rows, its bottom plate on the VSS plate, its top plate up to the
-# end of the cascode gate track through 8 TopVia1 and 32 of each lower via. The rppd runs
+# end of the cascode gate track through 8 TopVia1 and 32 of each lower via (11.2 mA and 12.8 mA
+# for 3.7 mA). The rppd runs
 # from the track's end to the VG2 strap above.
 place cap_cmim cascode_cap_p -40.35 6.0 0 w 23.5 l 23.5 doports 0
 place cap_cmim cascode_cap_n 40.35 6.0 0 w 23.5 l 23.5 doports 0
@@ -295,7 +298,7 @@ tag VG2 metal3 -1.0 [expr {$edge_top - 1}] 1.0 $edge_top
 
 # INPUT COUPLING AND SELA BIAS
 # Bottom plates rise on Metal5 of 5 um (10 mA) to the GP and GN tracks, through 40 Via3
-# and Via4 cuts; top plates go down to INP and INN on TopMetal1 4 um.
+# and Via4 cuts (16 mA), for 5.5 mA RMS. Top plates go down to INP and INN on TopMetal1 4 um.
 place cap_cmim input_cap_p -19.8 -31.8 0 w 30 l 30 doports 0
 place cap_cmim input_cap_n 19.8 -31.8 0 w 30 l 30 doports 0
 pair m5 -14.5 -16.5 -9.5 [lindex $upper_track 1]

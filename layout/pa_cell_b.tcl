@@ -186,12 +186,14 @@ rect m7 [expr {$xc + 7.0}] 0 [expr {$xc + 11.0}] [expr {$in_lower + 4.0}]
 rect via6 [expr {$xc + 7.0}] $in_lower [expr {$xc + 11.0}] [expr {$in_lower + 4.0}]
 
 # CASCODE GATES
-# Not measured. 3.5 pF following 18 % of a drain swing of about 3 V would take 30 mA peak,
-# 21 mA RMS a side, so each column is strapped as the input gates are (2 um Metal2 riser,
-# upper gate bar widened to 0.9 um). The Metal3 tracks (6 um, 12 mA) and the crossing are
-# narrower than that estimate asks for, pending a measured figure.
+# Measured at tt, 3.3 V, IP1dB + 3 dB in the capacitors of a side: 33 mA peak, 16 mA RMS and
+# about 0 average, so 2.0 mA RMS a column. Each column is strapped as the input gates are (2 um
+# Metal2 riser, upper gate bar widened to 0.9 um). The upper tracks carry eight columns next to
+# the riser (16 mA) and are 9 um of Metal3 (18 mA), the lower tracks at most four (8 mA) on 6 um
+# (12 mA).
 set g2_lower [expr {$yc + 12.0}]
 set g2_upper [expr {$g2_lower + 6.5}]
+set g2_top [expr {$g2_upper + 9.0}]
 set riser_left 54.8
 set riser_right 56.4
 for {set i 1} {$i < $columns - 1} {incr i} {
@@ -202,17 +204,29 @@ for {set i 1} {$i < $columns - 1} {incr i} {
     rect via2 [expr {$x + 2.47}] [expr {$low + 0.3}] [expr {$x + 4.47}] [expr {$low + 5.7}]
 }
 
-# The tracks swap heights at the axis: G2N jogs on 3 um of Metal3 (6 mA), G2P bridges it on a
-# 7.5 um Metal2 plate (15 mA), which also takes in column 8's riser.
+# The tracks swap heights at the axis. G2N jogs on 3 um of Metal3 with a 2 um Metal4 strap
+# between the drain risers of the middle columns (10 mA for the 8 mA of four columns). G2P
+# bridges the jog on a Metal2 plate that also takes in column 8's riser. It drops from the upper
+# track on 5.5 um (11 mA for five columns, 121 Via2 cuts), passes under the jog 7.5 um high
+# (15 mA) and rises to the lower track through 26 Via2 cuts (10.4 mA for 8 mA). It stays off the
+# upper half of the jog to keep its coupling to G2N low.
 set g2_left [expr {[column 1] + 2.47}]
 rect m3 $riser_left $g2_upper [expr {$xc - 2.0}] [expr {$g2_upper + 6.0}]
 rect m3 [expr {$xc - 1.5}] $g2_upper [expr {2.0 * $xc - $riser_left}] [expr {$g2_upper + 6.0}]
 rect m3 $g2_left $g2_lower [expr {$xc + 1.5}] [expr {$g2_lower + 6.0}]
 rect m3 [expr {$xc + 2.0}] $g2_lower [expr {2.0 * $xc - $g2_left}] [expr {$g2_lower + 6.0}]
 rect m3 [expr {$xc - 1.5}] $g2_lower [expr {$xc + 1.5}] [expr {$g2_upper + 6.0}]
-rect m2 [expr {$xc - 5.5}] $g2_lower [expr {$xc + 2.95}] [expr {$g2_upper + 6.0}]
-rect via2 [expr {$xc - 5.4}] [expr {$g2_upper + 0.3}] [expr {$xc - 2.1}] [expr {$g2_upper + 5.7}]
+rect m4 [expr {$xc - 1.0}] [expr {$g2_lower + 3.0}] [expr {$xc + 1.0}] [expr {$g2_upper + 3.0}]
+rect via3 [expr {$xc - 0.9}] [expr {$g2_lower + 3.1}] [expr {$xc + 0.9}] [expr {$g2_lower + 5.7}]
+rect via3 [expr {$xc - 0.9}] [expr {$g2_upper + 0.3}] [expr {$xc + 0.9}] [expr {$g2_upper + 2.9}]
+rect m2 [expr {$xc - 7.5}] $g2_lower [expr {$xc + 2.95}] [expr {$g2_upper + 1.0}]
+rect m2 [expr {$xc - 7.5}] [expr {$g2_upper + 1.0}] [expr {$xc - 2.0}] [expr {$g2_upper + 6.0}]
+rect via2 [expr {$xc - 7.4}] [expr {$g2_upper + 0.3}] [expr {$xc - 2.1}] [expr {$g2_upper + 5.7}]
 rect via2 [expr {$xc + 2.1}] [expr {$g2_lower + 0.3}] [expr {$xc + 2.85}] [expr {$g2_lower + 5.7}]
+
+# Upper tracks widened to 9 um from the riser to column 8, and kept at 6 um beside the jog,
+# where they carry four columns, so that G2P to G2N coupling does not rise
+pair m3 $riser_left [expr {$g2_upper + 6.0}] [expr {$xc - 5.5}] $g2_top
 
 # DRAINS
 # 56.6 mA RMS a side, 7.1 mA RMS a column. Each column rises on 6 um of Metal4 (12 mA) to a
@@ -274,14 +288,15 @@ pair m5 [expr {$cap_x + 20.0}] [expr {$cap_y + 10.0}] [expr {$cap_x + 32.0}] [ex
 pair m5 [expr {$cap_x + 20.0}] [expr {$cap_y + 36.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 41.0}]
 pair m5 [expr {$cap_right - 1.0}] [expr {$yi + 0.9}] [expr {$row_left + 0.5}] [expr {$yi + 10.3}]
 
-# Top plates joined on TopMetal1 bridges and taken to the riser (21 mA RMS, 6 um, 90 mA)
+# Top plates joined on TopMetal1 bridges and taken to the riser (16 mA RMS, 6 um, 90 mA), down
+# through 18 TopVia1 cuts (25 mA) and 54 Via4 and Via3 cuts (21.6 mA)
 pair m6 [expr {$cap_x + 10.0}] [expr {$cap_y + 20.0}] [expr {$cap_x + 15.0}] [expr {$cap_y + 32.0}]
 pair m6 [expr {$cap_x + 36.0}] [expr {$cap_y + 20.0}] [expr {$cap_x + 41.0}] [expr {$cap_y + 32.0}]
 pair m6 [expr {$cap_x + 20.0}] [expr {$cap_y + 10.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 15.0}]
 pair m6 [expr {$cap_x + 20.0}] [expr {$cap_y + 36.0}] [expr {$cap_x + 32.0}] [expr {$cap_y + 41.0}]
 pair m6 [expr {$cap_right - 3.0}] $g2_upper [expr {$riser_right + 1.0}] [expr {$g2_upper + 6.0}]
 foreach via {via3 via4} {
-    pair $via $riser_left [expr {$g2_upper + 0.3}] $riser_right [expr {$g2_upper + 5.7}]
+    pair $via $riser_left [expr {$g2_upper + 0.3}] $riser_right [expr {$g2_top - 0.3}]
 }
 pair via5 [expr {$riser_left - 0.4}] [expr {$g2_upper + 0.3}] [expr {$riser_right + 0.4}] [expr {$g2_upper + 5.7}]
 
