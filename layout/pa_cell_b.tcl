@@ -7,8 +7,8 @@ snap internal
 # junction only a few degrees over the 85 C ambient. The kit gives no RMS rule, so the RMS
 # current is held to the same figures. Currents were measured at tt, 3.3 V, IP1dB + 3 dB:
 # 147 mA peak, 35.5 mA average and 56.6 mA RMS a side, 4.4 mA average and 7.1 mA RMS a column
-# (7.4 mA RMS in a column's sources, measured again with V2 on its follower tap)
-# (0.89 mA RMS a finger), and 33 mA peak (23 mA RMS) into the input gates of a side.
+# (0.89 mA RMS a finger), and 33 mA peak (23 mA RMS) into the input gates of a side. With V2 on
+# its follower tap a column's sources carry 7.4 mA RMS.
 
 # DIMENSIONS
 set pitch 8.5             ;# column pitch, room for two gate straps between columns
