@@ -107,7 +107,7 @@ foreach {side cap_x res_x track_low track_high tab_x1 tab_x2} {
     P 6.6 14.0 22.4 23.2 8.95 12.0
     N 85.4 78.0 23.8 24.6 80.0 83.05
 } {
-    device cap_cmim cd[string tolower $side] $cap_x $cap_y w 3.5 l 3.5
+    device cap_cmim cd[string tolower $side] $cap_x $cap_y w 4 l 4
     device rppd rd[string tolower $side] $res_x $res_y w 0.5 l 20 bar 0 guard 0
 
     # Bottom plate to the gate track on Metal4

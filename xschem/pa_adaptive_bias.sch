@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Detector coupling, about 19 fF against about 30 fF
+T {Detector coupling, about 25 fF against about 30 fF
 of M1 gate. Cell A turns on near IP1dB less 3 dB,
-above the 6 dB back-off level, and the later turn-on
-keeps the gain expansion under 1 dB at ff_hot} -60 -190 0 0 0.3 0.3 {}
+above the 6 dB back-off level and late enough
+that the gain expands by about 1 dB at ff_hot} -60 -190 0 0 0.3 0.3 {}
 T {Detector M1, a few uA a side at rest
 mirrored from the V1 tap. Each side is two
 5 um halves, drawn as a common-centroid
@@ -116,15 +116,15 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=SELA}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CD1
 model=cap_cmim
-w=3.5u
-l=3.5u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD2
 model=cap_cmim
-w=3.5u
-l=3.5u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }

@@ -2,8 +2,8 @@
 * the schematics. tests/test_netlist.py compares every build with it.
 
 .subckt pa_adaptive_bias INP INN V1 V2 VB0 SELA VSS
-XCD1 INP DP cap_cmim w=3.5u l=3.5u m=1
-XCD2 INN DN cap_cmim w=3.5u l=3.5u m=1
+XCD1 INP DP cap_cmim w=4u l=4u m=1
+XCD2 INN DN cap_cmim w=4u l=4u m=1
 XRD1 V1 DP VSS rppd w=0.5u l=20u m=1 b=0
 XRD2 V1 DN VSS rppd w=0.5u l=20u m=1 b=0
 XM1A1 G2 DP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1
