@@ -365,3 +365,54 @@ def test_settled_run_drops_the_levels_that_are_not_needed():
     _, held, drift, runs = benches.settled_run(simulate, 5, base, needed=lambda data, held: 3)
     assert lengths == [5, 3]
     assert len(held) == 3 and len(drift) == 3 and runs == 2
+
+
+# PLANNED STAIRCASE
+
+
+def scout_drift(moving_from, moving_to):
+    """Scout drift in mV: quiet, a little before the moving levels, large on them."""
+    drift = []
+    for level in benches.SCOUT_DBM:
+        if moving_from <= level <= moving_to:
+            drift.append(10.0)
+        elif level in (0.0, 2.0):
+            drift.append(2.0)
+        else:
+            drift.append(0.3)
+    return drift
+
+
+def test_plan_holds_the_moving_levels_longest():
+    levels, cycles = benches.plan_staircase(benches.SCOUT_DBM, scout_drift(4.0, 6.0), 8.6)
+    dwell = dict(zip(levels, cycles))
+    assert dwell[-10.0] == benches.SHORT_CYCLES
+    assert dwell[0.0] == dwell[2.0] == benches.DWELL_CYCLES
+    # a level takes the drift of the first scout level at or above it
+    assert dwell[3.5] == dwell[4.5] == dwell[6.0] == benches.LONG_CYCLES
+    assert dwell[6.5] == benches.SHORT_CYCLES
+
+
+def test_plan_thins_past_the_bend_and_stops_above_the_stress_level():
+    ip1db = 8.6
+    levels, _ = benches.plan_staircase(benches.SCOUT_DBM, scout_drift(4.0, 6.0), ip1db)
+    step = np.diff(levels)
+    fine = [level for level, gap in zip(levels[1:], step) if level > 4.0 and gap == 0.5]
+    assert all(level <= ip1db + 1.5 or level >= ip1db + 2.5 for level in fine)
+    assert 10.5 not in levels and 10.0 in levels and 11.0 in levels
+    # 0.5 dB about IP1dB + 3 dB, and the top at least 4 dB past IP1dB
+    assert {11.5, 12.0} <= set(levels)
+    assert levels[-1] >= ip1db + benches.TOP_PAST_IP1DB_DB and levels[-2] < ip1db + benches.TOP_PAST_IP1DB_DB
+    result_stress = next(level for level in levels if level >= ip1db + 3.0)
+    assert result_stress - (ip1db + 3.0) <= 0.5
+
+
+def test_plan_without_a_scout_point_keeps_every_level():
+    levels, cycles = benches.plan_staircase(benches.SCOUT_DBM, scout_drift(4.0, 6.0), None)
+    assert levels == benches.STAIRCASE_DBM
+    assert len(cycles) == len(levels)
+
+
+def test_plan_refuses_a_scout_of_another_length():
+    with pytest.raises(ValueError):
+        benches.plan_staircase([0.0, 1.0], [0.1], 8.0)

@@ -26,6 +26,21 @@ STAIRCASE_DBM = [-10.0, -5.0, 0.0, 2.0, 3.5] + [4.5 + 0.5 * step for step in ran
 DWELL_CYCLES = 30
 MEASURE_CYCLES = 8
 
+# A short scout staircase in 1 dB steps runs first. It sets the top of the staircase at IP1dB + 4 dB,
+# keeps whole-dB steps between IP1dB + 1 dB and IP1dB + 2.5 dB where no figure is read, and gives
+# each level a dwell from the SelA drift that the scout saw at or just above it. The long dwell
+# is needed where SelA rises (about 100 cycles at tt for the last 2 mV), and the short one holds
+# the output within 0.01 dB of a 30-cycle level where SelA is flat.
+SCOUT_DBM = [-10.0, -5.0, 0.0, 2.0] + [3.0 + step for step in range(13)]
+SCOUT_CYCLES = 16
+SHORT_CYCLES = 16
+LONG_CYCLES = 100
+QUIET_MV = 1.0  # scout drift under which a level takes the short dwell
+MOVING_MV = 5.0  # scout drift from which a level takes the long dwell
+FINE_PAST_IP1DB_DB = 1.0
+FINE_FROM_STRESS_DB = 0.5
+TOP_PAST_IP1DB_DB = 4.0
+
 # A level counts as settled once SelA moves by less than this over its measurement window. A level
 # that still drifts is held SETTLE_STRETCH times longer in the next run, at most SETTLE_RUNS runs.
 SETTLE_MV = 2.0
@@ -33,7 +48,7 @@ SETTLE_STRETCH = 4
 SETTLE_RUNS = 3
 PAST_STRESS_LEVELS = 1  # levels kept past IP1dB + 3 dB when a staircase is run again
 RAMP_CYCLES = 2
-PACKET_IDLE_NS = 150.0
+PACKET_IDLE_NS = 10.0  # the run starts from the operating point, so the bias is at rest
 PACKET_CYCLES = 40
 POWER_CELLS = {"b": "xpa.xb", "a": "xpa.xa"}
 
@@ -125,6 +140,36 @@ def settled_run(simulate, count, dwell, node="v(xpa.sela)", limit_mv=SETTLE_MV, 
     worst = int(np.argmax(drift))
     raise ValueError(f"{node} still drifts {1e3 * drift[worst]:.2f} mV at level {worst} after "
                      f"{SETTLE_RUNS} runs")
+
+
+def plan_staircase(scout_dbm, scout_drift_mv, ip1db_dbm, levels=STAIRCASE_DBM):
+    """Levels of the measured staircase and each level's dwell in cycles, from a scout run.
+
+    A level takes the dwell that the scout's drift asks for at the first scout level at or above
+    it. Without a scout IP1dB (the scout's gain never fell 1 dB), every level is kept.
+    """
+    scout_dbm = np.asarray(scout_dbm, dtype=float)
+    scout_drift_mv = np.asarray(scout_drift_mv, dtype=float)
+    if scout_dbm.size != scout_drift_mv.size or np.any(np.diff(scout_dbm) <= 0):
+        raise ValueError("the scout needs one drift a level and rising levels")
+    chosen, cycles = [], []
+    for level in levels:
+        if ip1db_dbm is not None:
+            if chosen and chosen[-1] >= ip1db_dbm + TOP_PAST_IP1DB_DB:
+                break
+            coarse = ip1db_dbm + FINE_PAST_IP1DB_DB < level < ip1db_dbm + 3.0 - FINE_FROM_STRESS_DB
+            if coarse and level != round(level):
+                continue
+        above = min(int(np.searchsorted(scout_dbm, level - 1e-9)), scout_dbm.size - 1)
+        drift = scout_drift_mv[above]
+        if drift >= MOVING_MV:
+            cycles.append(LONG_CYCLES)
+        elif drift >= QUIET_MV:
+            cycles.append(DWELL_CYCLES)
+        else:
+            cycles.append(SHORT_CYCLES)
+        chosen.append(float(level))
+    return chosen, cycles
 
 
 def level_powers(data, levels, dwell, vdd):
@@ -350,18 +395,33 @@ def compression_command():
     ramp = RAMP_CYCLES * PERIOD
     started = time.process_time()
 
-    # STAIRCASE
-    def simulate(held):
-        points = staircase(STAIRCASE_DBM[:len(held)], held, ramp)
+    # SCOUT
+    def run_staircase(levels, held, saved=saves):
+        points = staircase(levels[:len(held)], held, ramp)
         extra = pwl_line("venvelope", points)
-        extra += (f".control\nset tstop={sum(held) + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n"
-                  f".save {saves}\n")
+        extra += (f".control\nset tstop={sum(held) + PERIOD:.6e}\nset saved = ( {saved} )\n.endc\n"
+                  f".save {saved}\n")
         deck = _compose(folder, "compression.sp", extra)
         _run_ngspice(deck, folder / "compression.log")
         return wrdata.read(folder / "compression.txt")
 
+    scout_dwell = SCOUT_CYCLES * PERIOD
+    scout = run_staircase(SCOUT_DBM, [scout_dwell] * len(SCOUT_DBM), "v(ant) i(vdd) v(xpa.sela)")
+    scout_drift = window_drift(scout, "v(xpa.sela)", level_windows(len(SCOUT_DBM), scout_dwell))
+    try:
+        scout_ip1db = compression.analyse(np.array(SCOUT_DBM),
+                                          *level_powers(scout, SCOUT_DBM, scout_dwell, vdd)).ip1db_dbm
+    except ValueError:
+        scout_ip1db = None
+    del scout
+    planned, cycles = plan_staircase(SCOUT_DBM, 1e3 * scout_drift, scout_ip1db)
+
+    # STAIRCASE
+    def simulate(held):
+        return run_staircase(planned, held)
+
     def needed(data, held):
-        levels = STAIRCASE_DBM[:len(held)]
+        levels = planned[:len(held)]
         try:
             first = compression.analyse(np.array(levels), *level_powers(data, levels, held, vdd),
                                         np.zeros(len(levels)), np.zeros(len(levels)))
@@ -369,9 +429,9 @@ def compression_command():
             return len(held)
         return first.stress_level + 1 + PAST_STRESS_LEVELS
 
-    data, dwell, drift, runs = settled_run(simulate, len(STAIRCASE_DBM), DWELL_CYCLES * PERIOD,
+    data, dwell, drift, runs = settled_run(simulate, len(planned), [count * PERIOD for count in cycles],
                                            needed=needed)
-    levels = STAIRCASE_DBM[:len(dwell)]
+    levels = planned[:len(dwell)]
     count = len(levels)
     spans = level_spans(count, dwell)
     pout, pdc = level_powers(data, levels, dwell, vdd)
@@ -403,7 +463,7 @@ def compression_command():
     # PACKET START
     # A packet that starts at IP1dB + 3 dB from idle finds G2 at V2 and SelA at VB0, so its
     # first cycles are taken as well as the settled staircase.
-    packet_dbm = STAIRCASE_DBM[result.stress_level]
+    packet_dbm = levels[result.stress_level]
     amplitude = open_circuit_amplitude(packet_dbm)
     idle = PACKET_IDLE_NS * 1e-9
     packet_stop = idle + PACKET_CYCLES * PERIOD
@@ -436,7 +496,7 @@ def compression_command():
     figure("vgd_staircase_v", result.vgd_peak_v)
     figure("vds_packet_v", packet_vds)
     figure("vgd_packet_v", packet_vgd)
-    figure("stress_level_dbm", STAIRCASE_DBM[level])
+    figure("stress_level_dbm", levels[level])
     figure("cell_b_ma", cell_b_ma)
     figure("sela_share_ip1db", sela_share_ip1db)
     figure("v2_rest_v", taps.v2_rest)
@@ -446,14 +506,16 @@ def compression_command():
     figure("tap_droop_pct", max(v2_droop, vb0_droop))
     figure("sela_drift_mv", 1e3 * float(np.max(drift)))
     figure("settle_runs", runs)
+    if scout_ip1db is not None:
+        figure("scout_ip1db_dbm", scout_ip1db)
     figure("follow_b", follow["b"])
     figure("follow_a", follow["a"])
     figure("cpu_s", time.process_time() - started + _child_cpu())
     worst = max(range(level + 1), key=lambda k: stress[k][0])
-    print(f"worst |Vds| {stress[worst][0]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][2]}; "
+    print(f"worst |Vds| {stress[worst][0]:.3f} V at {levels[worst]:+.1f} dBm in {stress[worst][2]}; "
           f"packet start {packet_vds:.3f} V in {packet_vds_device}")
     worst = max(range(level + 1), key=lambda k: stress[k][1])
-    print(f"worst |Vgd| {stress[worst][1]:.3f} V at {STAIRCASE_DBM[worst]:+.1f} dBm in {stress[worst][3]}; "
+    print(f"worst |Vgd| {stress[worst][1]:.3f} V at {levels[worst]:+.1f} dBm in {stress[worst][3]}; "
           f"packet start {packet_vgd:.3f} V in {packet_vgd_device}")
     pae = 100 * (spectrum.watts(pout) - spectrum.watts(np.array(levels))) / pdc
     rows = ["pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct,sela_v,sela_share,v2_v,vb0_v,sela_drift_mv,dwell_cycles,vds_v,vgd_v"]
@@ -462,6 +524,8 @@ def compression_command():
              f"{vds[k]:.4f},{vgd[k]:.4f}"
              for k, pin in enumerate(levels)]
     (folder / "levels.csv").write_text("\n".join(rows) + "\n")
+    for pin, moved in zip(SCOUT_DBM, scout_drift):
+        print(f"scout {pin:+6.1f} dBm  drift {1e3 * moved:.2f} mV")
     for index, pin in enumerate(levels):
         print(f"level {pin:+6.1f} dBm  pout {pout[index]:+7.2f} dBm  gain {pout[index] - pin:6.2f} dB  "
               f"pdc {1e3 * pdc[index]:6.1f} mW  sela {sela[index]:.3f} V ({share[index]:.2f})  "
