@@ -371,11 +371,13 @@ def test_settled_run_drops_the_levels_that_are_not_needed():
 
 
 def scout_drift(moving_from, moving_to):
-    """Scout drift in mV: quiet, a little before the moving levels, large on them."""
+    """Scout drift in mV: quiet, a little before the moving levels, rising at their edges, large on them."""
     drift = []
     for level in benches.SCOUT_DBM:
-        if moving_from <= level <= moving_to:
-            drift.append(10.0)
+        if moving_from < level < moving_to:
+            drift.append(40.0)
+        elif moving_from <= level <= moving_to:
+            drift.append(8.0)
         elif level in (0.0, 2.0):
             drift.append(2.0)
         else:
@@ -384,13 +386,14 @@ def scout_drift(moving_from, moving_to):
 
 
 def test_plan_holds_the_moving_levels_longest():
-    levels, cycles = benches.plan_staircase(benches.SCOUT_DBM, scout_drift(4.0, 6.0), 8.6)
+    levels, cycles = benches.plan_staircase(benches.SCOUT_DBM, scout_drift(4.0, 7.0), 8.6)
     dwell = dict(zip(levels, cycles))
     assert dwell[-10.0] == benches.SHORT_CYCLES
     assert dwell[0.0] == dwell[2.0] == benches.DWELL_CYCLES
     # a level takes the drift of the first scout level at or above it
-    assert dwell[3.5] == dwell[4.5] == dwell[6.0] == benches.LONG_CYCLES
-    assert dwell[6.5] == benches.SHORT_CYCLES
+    assert dwell[3.5] == dwell[6.5] == dwell[7.0] == benches.RISING_CYCLES
+    assert dwell[4.5] == dwell[5.0] == dwell[6.0] == benches.LONG_CYCLES
+    assert dwell[7.5] == benches.SHORT_CYCLES
 
 
 def test_plan_thins_past_the_bend_and_stops_above_the_stress_level():

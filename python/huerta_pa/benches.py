@@ -29,14 +29,17 @@ MEASURE_CYCLES = 8
 # A short scout staircase in 1 dB steps runs first. It sets the top of the staircase at IP1dB + 4 dB,
 # keeps whole-dB steps between IP1dB + 1 dB and IP1dB + 2.5 dB where no figure is read, and gives
 # each level a dwell from the SelA drift that the scout saw at or just above it. The long dwell
-# is needed where SelA rises (about 100 cycles at tt for the last 2 mV), and the short one holds
-# the output within 0.01 dB of a 30-cycle level where SelA is flat.
+# is needed where SelA rises steeply (about 100 cycles at tt for the last 2 mV), and the short one
+# holds the output within 0.01 dB of a 30-cycle level where SelA is flat. Below cell A's turn-on
+# SelA creeps slowly, so a scout drift of a few mV there still asks for 30 cycles.
 SCOUT_DBM = [-10.0, -5.0, 0.0, 2.0] + [3.0 + step for step in range(13)]
 SCOUT_CYCLES = 16
 SHORT_CYCLES = 16
+RISING_CYCLES = 60
 LONG_CYCLES = 100
 QUIET_MV = 1.0  # scout drift under which a level takes the short dwell
-MOVING_MV = 5.0  # scout drift from which a level takes the long dwell
+RISING_MV = 5.0
+MOVING_MV = 20.0
 FINE_PAST_IP1DB_DB = 1.0
 FINE_FROM_STRESS_DB = 0.5
 TOP_PAST_IP1DB_DB = 4.0
@@ -164,6 +167,8 @@ def plan_staircase(scout_dbm, scout_drift_mv, ip1db_dbm, levels=STAIRCASE_DBM):
         drift = scout_drift_mv[above]
         if drift >= MOVING_MV:
             cycles.append(LONG_CYCLES)
+        elif drift >= RISING_MV:
+            cycles.append(RISING_CYCLES)
         elif drift >= QUIET_MV:
             cycles.append(DWELL_CYCLES)
         else:
