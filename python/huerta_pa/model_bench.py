@@ -10,7 +10,7 @@ import numpy as np
 
 from . import compression, hierarchy, model, multicarrier, release, spectrum, wrdata
 from .benches import (FREQUENCY, MEASURE_CYCLES, PERIOD, RAMP_CYCLES, _child_cpu, _compose, _netlist_text,
-                      _run_ngspice, amplitude_staircase, figure, level_powers, level_windows,
+                      _run_ngspice, amplitude_staircase, figure, level_powers, level_spans, level_windows,
                       open_circuit_amplitude, project_root, pwl_line, staircase, window_mean)
 
 TOP_FREQUENCY = model.HARMONICS * FREQUENCY
@@ -34,18 +34,21 @@ SELA_STEPS = 4
 # SelA: rest, a step up and back down, then a staircase of settled levels. The drive is the
 # release bench's 200 ohm differential source. SelA is within 0.1 mV of its end value 80 ns into
 # the step and 120 ns after it. The levels are dense where SelA rises and sparse where it is flat.
-# Near threshold a level still moves by about 1 mV between 30 and 40 ns, so the dwell stays at 40 ns.
+# Near threshold a level still moves by up to 5 mV between 35 and 40 ns, so those levels take 40 ns.
+# Below threshold 30 ns and on the flat top 20 ns leave SelA within 1 mV of its 40 ns value.
 SELA_REST_NS = 30.0
 SELA_STEP_NS = 80.0
 SELA_RELEASE_NS = 120.0
-SELA_DWELL_NS = 40.0
 SELA_WINDOW_NS = 8.0
 SELA_STEP_EMF_V = 4.0  # the release bench's burst
 SELA_LEVELS_EMF_V = [0.8, 1.1, 1.25, 1.4, 1.55, 1.7, 1.85, 2.0, 2.3, 3.0, 5.2]
+SELA_DWELLS_NS = [30.0, 30.0, 30.0, 30.0, 40.0, 40.0, 40.0, 30.0, 20.0, 20.0, 20.0]
 
-# Transistor compression: a few levels, dense about the 1 dB point, each settled from the one below
+# Transistor compression: a few levels, dense about the 1 dB point, each settled from the one below.
+# Where SelA is flat (the first level, and from 8 dBm on) 20 cycles hold the output within 0.01 dB
+# of 36 cycles.
 LEVELS_DBM = [-10.0, -4.0, 0.0, 3.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0]
-DWELL_CYCLES = 36
+LEVEL_CYCLES = [20, 36, 36, 36, 36, 36, 36, 20, 20, 20, 20, 20]
 
 # Model sweep and record
 MODEL_SWEEP_DBM = np.arange(-10.0, 15.01, 0.25)
@@ -293,11 +296,11 @@ def run_sela(folder):
     rest = SELA_REST_NS * 1e-9
     step_end = rest + SELA_STEP_NS * 1e-9
     release_end = step_end + SELA_RELEASE_NS * 1e-9
-    dwell = SELA_DWELL_NS * 1e-9
+    dwell = [1e-9 * length for length in SELA_DWELLS_NS]
     ramp = RAMP_CYCLES * PERIOD
     points = release.burst(SELA_STEP_EMF_V, rest, step_end, ramp)
     points += amplitude_staircase(SELA_LEVELS_EMF_V, dwell, ramp, release_end)
-    stop = release_end + len(SELA_LEVELS_EMF_V) * dwell
+    stop = release_end + sum(dwell)
     saves = "v(sela) v(inp) v(envelope)"
     extra = pwl_line("venvelope", points)
     extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
@@ -323,8 +326,7 @@ def run_sela(folder):
 
     # SETTLED TRANSFER
     amplitude, settled = [0.0], [spectrum.mean_value(time_s, sela, release_end - window, release_end)]
-    for index in range(len(SELA_LEVELS_EMF_V)):
-        end = release_end + (index + 1) * dwell
+    for _, end in level_spans(len(SELA_LEVELS_EMF_V), dwell, release_end):
         cycles = int(window / PERIOD)
         amplitude.append(abs(spectrum.tone_phasor(time_s, data["v(inp)"], FREQUENCY, end - cycles * PERIOD, cycles)))
         settled.append(spectrum.mean_value(time_s, sela, end - window, end))
@@ -347,9 +349,9 @@ def run_noise(folder):
 # TRANSISTORS
 
 def run_transistors(folder, vdd):
-    dwell = DWELL_CYCLES * PERIOD
+    dwell = [count * PERIOD for count in LEVEL_CYCLES]
     points = staircase(LEVELS_DBM, dwell, RAMP_CYCLES * PERIOD)
-    stop = len(LEVELS_DBM) * dwell
+    stop = sum(dwell)
     saves = "v(ant) i(vdd) v(envelope) v(xpa.inp) v(xpa.inn) v(xpa.sela)"
     extra = pwl_line("venvelope", points)
     extra += f".control\nset tstop={stop + PERIOD:.6e}\nset saved = ( {saves} )\n.endc\n.save {saves}\n"
