@@ -380,6 +380,8 @@ def scout_drift(moving_from, moving_to):
             drift.append(8.0)
         elif level in (0.0, 2.0):
             drift.append(2.0)
+        elif level == 3.0:
+            drift.append(4.0)
         else:
             drift.append(0.3)
     return drift
@@ -388,12 +390,13 @@ def scout_drift(moving_from, moving_to):
 def test_plan_holds_the_moving_levels_longest():
     levels, cycles = benches.plan_staircase(benches.SCOUT_DBM, scout_drift(4.0, 7.0), 8.6)
     dwell = dict(zip(levels, cycles))
-    assert dwell[-10.0] == benches.SHORT_CYCLES
-    assert dwell[0.0] == dwell[2.0] == benches.DWELL_CYCLES
+    # quiet below the 1 dB point still takes the regular dwell, and the short one past it
+    assert dwell[-10.0] == dwell[0.0] == dwell[2.0] == benches.DWELL_CYCLES
+    assert dwell[9.0] == dwell[12.0] == benches.SHORT_CYCLES
     # a level takes the drift of the first scout level at or above it
     assert dwell[3.5] == dwell[6.5] == dwell[7.0] == benches.RISING_CYCLES
     assert dwell[4.5] == dwell[5.0] == dwell[6.0] == benches.LONG_CYCLES
-    assert dwell[7.5] == benches.SHORT_CYCLES
+    assert dwell[7.5] == dwell[8.0] == benches.DWELL_CYCLES
 
 
 def test_plan_thins_past_the_bend_and_stops_above_the_stress_level():

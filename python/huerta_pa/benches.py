@@ -29,17 +29,18 @@ MEASURE_CYCLES = 8
 # A short scout staircase in 1 dB steps runs first. It sets the top of the staircase at IP1dB + 4 dB,
 # keeps whole-dB steps between IP1dB + 1 dB and IP1dB + 2.5 dB where no figure is read, and gives
 # each level a dwell from the SelA drift that the scout saw at or just above it. The long dwell
-# is needed where SelA rises steeply (about 100 cycles at tt for the last 2 mV), and the short one
-# holds the output within 0.01 dB of a 30-cycle level where SelA is flat. Below cell A's turn-on
-# SelA creeps slowly, so a scout drift of a few mV there still asks for 30 cycles.
+# is needed where SelA rises steeply (100 cycles left 2 mV at ss_cold), and the short one holds
+# the output within 0.01 dB of a 30-cycle level where SelA is flat past the 1 dB point. Below
+# cell A's turn-on SelA creeps slowly over the whole staircase, so the levels there keep at least
+# 30 cycles, and a scout drift of 3 mV already asks for 60.
 SCOUT_DBM = [-10.0, -5.0, 0.0, 2.0] + [3.0 + step for step in range(13)]
 SCOUT_CYCLES = 16
 SHORT_CYCLES = 16
 RISING_CYCLES = 60
-LONG_CYCLES = 100
+LONG_CYCLES = 120
 QUIET_MV = 1.0  # scout drift under which a level takes the short dwell
-RISING_MV = 5.0
-MOVING_MV = 20.0
+RISING_MV = 3.0
+MOVING_MV = 10.0
 FINE_PAST_IP1DB_DB = 1.0
 FINE_FROM_STRESS_DB = 0.5
 TOP_PAST_IP1DB_DB = 4.0
@@ -149,7 +150,8 @@ def plan_staircase(scout_dbm, scout_drift_mv, ip1db_dbm, levels=STAIRCASE_DBM):
     """Levels of the measured staircase and each level's dwell in cycles, from a scout run.
 
     A level takes the dwell that the scout's drift asks for at the first scout level at or above
-    it. Without a scout IP1dB (the scout's gain never fell 1 dB), every level is kept.
+    it, and the short dwell only past the scout's IP1dB. Without a scout IP1dB (the scout's gain
+    never fell 1 dB), every level is kept.
     """
     scout_dbm = np.asarray(scout_dbm, dtype=float)
     scout_drift_mv = np.asarray(scout_drift_mv, dtype=float)
@@ -169,7 +171,7 @@ def plan_staircase(scout_dbm, scout_drift_mv, ip1db_dbm, levels=STAIRCASE_DBM):
             cycles.append(LONG_CYCLES)
         elif drift >= RISING_MV:
             cycles.append(RISING_CYCLES)
-        elif drift >= QUIET_MV:
+        elif drift >= QUIET_MV or ip1db_dbm is None or level < ip1db_dbm:
             cycles.append(DWELL_CYCLES)
         else:
             cycles.append(SHORT_CYCLES)
