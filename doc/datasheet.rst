@@ -82,6 +82,9 @@ the corners at which the row is held, and the tt value as typical. A row measure
 has one line for each. Every limit is the one locked in signoff/huerta_pa.limits.toml or set in
 signoff/huerta_pa.toml, and a stretch row is a goal rather than a requirement.
 
+The figures below come from the run made by ``.ci/run`` on a clean clone of commit 7e87e49 on
+2026-12-23, which ended in ``SIGNOFF PASS`` for every configuration.
+
 The source column says which netlist gave the figure:
 
 - **extracted cells**: cell B, cell A and the adaptive bias cell come from Magic's extraction with
