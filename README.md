@@ -29,68 +29,82 @@ Both cells' cascode gates are fed from the divider's VG2 tap through 2.6 kohm an
 cap_cmim to VSS, sized so that the gate follows 12 to 17 % of the drain swing. VG2 is four
 weak-inversion diodes under 21 kohm. It sits at VDD where the threshold is high and falls by up
 to 0.35 V at fast process and 85 C, which keeps the input devices' gate-drain voltage under
-3.45 V there. A 2 kohm rppd across the drains holds the core's differential K at 1.05 or more
+3.6 V there. A 2 kohm rppd across the drains holds the core's differential K at 1.05 or more
 from 100 MHz up. The coils, baluns and match inductors are lumped models with a Q of 10 at
 2.45 GHz, because the kit has no inductor model for ngspice.
+
+The taps that set cell A's span are stiff. V2, cell A's full-on gate bias, comes out of a source
+follower whose gate-source drop is cancelled by a replica and a mirror, and sits near 1.12 V at
+tt. VB0 is fed 0.8 mA into a wide diode. Both hold within 3 % of their rest values up to
+IP1dB + 3 dB, so SelA travels through at least 0.86 of its span by the input 1 dB point, and
+cell A once on draws much current for little gain. It turns on above the 6 dB back-off level.
 
 Cell B, cell A and the adaptive bias cell are drawn in Magic and clean in DRC and LVS. The
 divider and the feedback network are not drawn yet and are simulated as schematics.
 
 ## Results
 
-Two runs give the figures below, over the corners tt (3.0 V, 27 C), ss_cold (3.0 V, -40 C),
-ss_hot (3.0 V, 85 C), ff_cold (3.3 V, -40 C) and ff_hot (3.0 V, 85 C), with the supply set as
-the row states. The worst value and its corner are given.
+The figures below come from the run made by `.ci/run` on a clean clone of commit 7e87e49 on
+2026-12-23 (`signoff run signoff/huerta_pa.toml`, every configuration `SIGNOFF PASS`), over the
+corners tt (3.0 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.3 V, -40 C)
+and ff_hot (3.0 V, 85 C), with the supply set as the row states. Cell B, cell A and the adaptive
+bias cell come from Magic's extraction with their fingers merged (see below), the divider and
+the feedback network from their schematics; signoff labels the rows "on the schematic" because
+two leaves are not drawn. The model rows compare the behavioural model with the transistor
+netlists of the same run. The worst value and its corner are given, and doc/datasheet.rst gives
+every row with its minimum, typical and maximum.
 
-- **Extracted**: `signoff run signoff/huerta_pa.toml`. Cell B, cell A and the adaptive bias cell
-  come from Magic's extraction with their fingers merged (see below), the divider and the
-  feedback network from their schematics. signoff labels these rows "on the schematic",
-  because two leaves are not drawn.
-- **Schematic**: `signoff sim signoff/huerta_pa.toml BENCH --schematic` for each bench, every
-  leaf from its schematic. The model bench was not run on the schematic ("not run").
-
-The model rows compare the behavioural model with the transistor netlists of the extracted run;
-their figures are the model's. doc/datasheet.rst gives every row with its minimum, typical and
-maximum over the corners.
-
-| Row | Limit | Schematic | Extracted | Status |
-|---|---|---|---|---|
-| Gain at -10 dBm, typical (`function_typical`) | at least 7 dB | 11.12 dB, tt | 11.37 dB, tt | met |
-| Gain at -10 dBm (`function`) | at least 7 dB | 9.27 dB, ss_hot | 9.20 dB, ss_hot | met |
-| OCP1dB into 50 ohm, 3.0 V | at least 15 dBm | 17.84 dBm, ss_hot | 17.79 dBm, ss_hot | met |
-| Small-signal gain, 3.0 and 3.3 V | at least 7 dB | 9.27 dB, ss_hot 3.0 V | 9.20 dB, ss_hot 3.0 V | met |
-| Gain flatness, -10 dBm to OCP1dB | at most 1.5 dB | 1.10 dB, ff_hot 3.0 V | 1.16 dB, ff_hot 3.0 V | met |
-| PAE at OCP1dB | at least 12 % | 26.8 %, ss_hot 3.0 V | 24.5 %, ss_hot 3.0 V | met |
-| Peak \|Vds\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.35 V, ss_cold | 3.24 V, ff_cold | met |
-| Peak \|Vgd\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.44 V, ff_hot | 3.42 V, ff_hot | met |
-| Differential K, 0.1 to 10 GHz | above 1 | 1.067, ff_cold | 1.056, ss_cold | met |
-| Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.856, ss_hot | 0.858, ss_hot | met |
-| Turn-on sigma, 30 seeds, 3.0 V | at most 1 dB | 0.078 dB, ss_cold | 0.109 dB, ss_cold | met |
-| Quiescent power, 3.3 V, 27 C | at most 60 mW | 51.0 mW, tt | 51.0 mW, tt | met |
-| Model OCP1dB against transistors (`model_ocp1db`) | at most 1 dB | not run | 0.34 dB, ss_cold | met |
-| PAE gain at 6 dB back-off (stretch) | at least 1.5 points | 0.02 points, tt | 0.11 points, tt | missed |
-| Model EVM at 6 dB back-off (stretch) | at most -25 dB | not run | -25.81 dB, ss_cold | met |
-
-The project's own rows, from the same two runs:
-
-| Row | Limit | Schematic | Extracted |
+| Row | Limit | Worst value, extracted | Status |
 |---|---|---|---|
-| `adaptive_rest`, SelA's departure from VB0 at -10 dBm, share of its span | at most 0.1 | 0.0033, ss_cold | 0.0027, ss_cold |
-| `adaptive_range`, SelA's travel at the input 1 dB point, share of its span | at least 0.8 | 0.827, ss_cold | 0.826, ss_cold |
-| `release_attack`, burst start to 90 % of SelA's rise | at most 20 ns | 14.5 ns, ss_cold | 13.1 ns, ss_cold |
-| `release_decay`, burst end to 10 % of the rise left | at most 50 ns | 27.9 ns, ss_hot | 26.6 ns, ss_hot |
-| `sparam_bias_shift`, core current with the ports against without | at most 5 % | 1.1e-8 %, ss_hot | 9.0e-9 %, ss_cold |
-| `quiescent_settled`, supply current change over the last two windows | at most 1 % | 0.31 %, ss_cold | 0.33 %, ss_cold |
-| `model_knee_table`, tabled cell B current at a 0.5 V drain against a DC sweep | at most 5 % | not run | 0.62 %, tt |
+| Gain at -10 dBm, typical (`function_typical`) | at least 7 dB | 10.75 dB, tt | met |
+| Gain at -10 dBm (`function`) | at least 7 dB | 8.80 dB, ss_hot | met |
+| OCP1dB into 50 ohm, 3.0 V | at least 15 dBm | 18.09 dBm, ss_hot | met |
+| Small-signal gain, 3.0 and 3.3 V | at least 7 dB | 8.80 dB, ss_hot 3.0 V | met |
+| Gain flatness, -10 dBm to OCP1dB | at most 1.5 dB | 1.18 dB, ff_cold 3.0 V | met |
+| PAE at OCP1dB | at least 12 % | 23.0 %, ss_hot 3.0 V | met |
+| Peak \|Vds\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.35 V, ss_cold | met |
+| Peak \|Vgd\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.55 V, ff_hot | met |
+| Differential K, 0.1 to 10 GHz | above 1 | 1.051, ff_cold | met |
+| Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.870, ss_cold | met |
+| Turn-on sigma, 30 seeds, 3.0 V | at most 1 dB | 0.090 dB, ss_cold | met |
+| Quiescent power, adaptive mode, 3.3 V, 27 C | at most 60 mW | 55.2 mW, tt | met |
+| Model OCP1dB against transistors (`model_ocp1db`) | at most 1 dB | 0.25 dB, ss_cold | met |
+| PAE gain over cell A forced on at 6 dB back-off (stretch) | at least 1.5 points | 2.02 points, tt | met |
+| Model EVM at 6 dB back-off (stretch) | at most -25 dB | -24.49 dB, ss_cold | missed |
 
-Every difference between the two columns larger than 0.3 dB, 1 point of PAE, 0.05 V of stress
-or 0.02 of K is explained in doc/design_notes.rst ("Schematic against extracted").
+The project's own rows, from the same run:
+
+| Row | Limit | Worst value |
+|---|---|---|
+| `adaptive_rest`, SelA's departure from VB0 at -10 dBm, share of its span | at most 0.1 | 0.0028, ss_cold |
+| `adaptive_range`, SelA's travel at the input 1 dB point, share of rest V2 less rest VB0 | at least 0.8 | 0.865, tt |
+| `tap_droop`, worse departure of V2 or VB0 from rest, up to IP1dB + 3 dB | at most 3 % | 2.50 %, ff_hot 3.3 V |
+| `release_attack`, burst start to 90 % of SelA's rise | at most 20 ns | 5.3 ns, ss_hot |
+| `release_decay`, burst end to 10 % of the rise left | at most 50 ns | 44.1 ns, ss_hot |
+| `sparam_bias_shift`, core current with the ports against without | at most 5 % | 4.5e-8 %, ss_cold |
+| `quiescent_settled`, supply current change over the last two windows | at most 1 % | 0.32 %, ss_cold |
+| `model_knee_table`, tabled cell B current at a 0.5 V drain against a DC sweep | at most 5 % | 0.63 %, tt |
+
+The back-off bench in the same run (tt, 3.0 V, extracted) compares three states of the PA at the
+adaptive state's OCP1dB less 6 dB, 12.81 dBm out:
+
+| State | OCP1dB | Gain | PAE at 12.81 dBm |
+|---|---|---|---|
+| adaptive | 18.81 dBm | 10.75 dB | 17.16 % |
+| cell A forced on (G2 tied to VSS) | 17.35 dBm | 12.80 dB | 15.14 % |
+| cell A held off (G2 tied to V2) | 18.43 dBm | 10.75 dB | 17.16 % |
+
+The adaptive bias saves 2.02 PAE points (`pae_gain_pct`) and 5.04 mA (`idd_forced_extra_ma`)
+against cell A forced on, and adds 0.39 dB of OCP1dB over cell A held off (`ocp1db_gain_db`).
+SelA is still at rest at the back-off level. The peak \|Vgd\| of 3.55 V, on a cell B input
+device at a packet start at ff_hot, is within the 3.6 V limit but 0.1 V inside the 0.15 V margin
+that the design aims at, and K at ff_cold keeps 0.001 over its 1.05 aim.
 
 ![Output power and gain against input power at tt](doc/compression_tt.png)
 
 ![Differential K of the core at tt](doc/stability_tt.png)
 
-Both plots are drawn by `make plots` from the folders of the extracted run.
+Both plots are drawn by `make plots` from the folders of that run.
 
 ## Behavioural model
 
@@ -102,19 +116,21 @@ with separate attack and release lags, and an output noise floor from `.noise` (
 estimate). The `model` bench takes all of them from block runs at its corner, runs its own
 12-level transistor staircase, and prints the model against it. It also carries a multicarrier
 record (64 subcarriers, 16-QAM, 20 MHz, 50 symbols, fixed seed) at 6 dB below the model's
-OCP1dB. From the extracted run above:
+OCP1dB. From the CI run above:
 
 | Corner | Model OCP1dB | Transistors | Error | AM-PM at OCP1dB, model / transistors | Largest AM-PM difference | EVM | Noise floor | Bench CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt, 3.0 V | 18.67 dBm | 18.48 dBm | 0.19 dB | 4.7 / 7.3 deg | 5.6 deg | -26.7 dB | -158.4 dBm/Hz | 333 s |
-| ss_cold, 3.0 V | 18.60 dBm | 18.27 dBm | 0.34 dB | 10.5 / 12.0 deg | 6.7 deg | -25.8 dB | -159.5 dBm/Hz | 363 s |
-| ss_hot, 3.0 V | 17.87 dBm | 17.73 dBm | 0.14 dB | 5.7 / 11.1 deg | 8.1 deg | -26.3 dB | -159.4 dBm/Hz | 320 s |
-| ff_cold, 3.3 V | 20.45 dBm | 20.35 dBm | 0.10 dB | 3.3 / 4.1 deg | 5.1 deg | -26.6 dB | -158.0 dBm/Hz | 319 s |
-| ff_hot, 3.0 V | 18.90 dBm | 18.79 dBm | 0.11 dB | 0.9 / 5.3 deg | 6.8 deg | -26.5 dB | -158.5 dBm/Hz | 306 s |
+| tt, 3.0 V | 18.87 dBm | 18.71 dBm | 0.16 dB | 6.2 / 7.3 deg | 5.1 deg | -25.6 dB | -159.1 dBm/Hz | 405 s |
+| ss_cold, 3.0 V | 18.86 dBm | 18.61 dBm | 0.25 dB | 11.8 / 12.4 deg | 6.4 deg | -24.5 dB | -160.2 dBm/Hz | 457 s |
+| ss_hot, 3.0 V | 18.17 dBm | 18.07 dBm | 0.10 dB | 8.1 / 11.2 deg | 7.4 deg | -26.0 dB | -160.0 dBm/Hz | 381 s |
+| ff_cold, 3.3 V | 20.71 dBm | 20.58 dBm | 0.14 dB | 2.5 / 1.7 deg | 4.2 deg | -25.8 dB | -158.9 dBm/Hz | 402 s |
+| ff_hot, 3.0 V | 19.15 dBm | 18.99 dBm | 0.16 dB | 1.0 / 4.3 deg | 6.2 deg | -25.9 dB | -159.2 dBm/Hz | 347 s |
 
 The transistor figures are the bench's own staircase with the drawn cells extracted. The largest
-AM-PM difference is taken over the levels up to 1 dB past the transistors' input 1 dB point; the
-model's AM-PM is lower than the transistors' at every corner. The noise floor is a small-signal
+AM-PM difference is taken over the levels up to 1 dB past the transistors' input 1 dB point. The
+model's AM-PM is lower than the transistors' at every corner but ff_cold. The EVM at ss_cold
+misses the stretch row by 0.5 dB (it met it before the taps were made stiff); the cause was not
+isolated by a run. The noise floor is a small-signal
 estimate from `.noise` at the quiescent point. CPU times include the bench's block runs and
 contention with the other corners of the same run.
 
@@ -133,9 +149,9 @@ and signoff holds it to the schematic and to Magic's capacitance.
 
 | Cell | Size | MOS in schematic | Magic's devices | Merged | Configuration, row and worst value |
 |---|---|---|---|---|---|
-| `pa_cell_b` | 249.4 x 70.5 um | 32 | 256 fingers and 32 dummy fingers | 32 and one dummy | `signoff/pa_cell_b.toml`, function gain, 9.19 dB at ss_hot |
-| `pa_cell_a` | 108.1 x 72.6 um | 16 | 64 fingers and 16 dummy fingers | 16 and one dummy | `signoff/pa_cell_a.toml`, OCP1dB, 17.80 dBm at ss_hot |
-| `pa_adaptive_bias` | 92 x 59 um | 6 | 55 fingers | 6 | `signoff/pa_adaptive_bias.toml`, turn-on sigma, 0.082 dB at ss_cold |
+| `pa_cell_b` | 267.5 x 70.5 um | 32 | 256 fingers and 32 dummy fingers | 32 and one dummy | `signoff/pa_cell_b.toml`, function gain, 8.99 dB at ss_hot |
+| `pa_cell_a` | 110.0 x 81.0 um | 16 | 64 fingers and 16 dummy fingers | 16 and one dummy | `signoff/pa_cell_a.toml`, OCP1dB, 18.11 dBm at ss_hot |
+| `pa_adaptive_bias` | 92 x 59 um | 6 | 55 fingers | 6 | `signoff/pa_adaptive_bias.toml`, turn-on sigma, 0.090 dB at ss_cold |
 
 ![Cell B](doc/pa_cell_b_layout.png)
 
@@ -143,8 +159,8 @@ and signoff holds it to the schematic and to Magic's capacitance.
 
 ![Adaptive bias cell](doc/pa_adaptive_bias_layout.png)
 
-The worst values come from `signoff run` of each cell's configuration, in which the other
-leaves are schematics, and each of the three runs ends in `SIGNOFF PASS` with DRC and LVS clean.
+The worst values come from `signoff run` of each cell's configuration in the CI run above, in
+which the other leaves are schematics, and each of the three runs ends in `SIGNOFF PASS` with DRC and LVS clean.
 The layout pictures are drawn by `make plots` from the built GDS.
 
 ## Ports
@@ -228,21 +244,22 @@ reduces the waveforms.
 | Bench | Circuit | Main figures | CPU time at tt |
 |---|---|---|---|
 | `function` | whole PA, -10 dBm then +9 dBm | `gain_db`, SelA at both levels | not recorded |
-| `compression` | whole PA, 29-level staircase, then idle to IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v` | 179 s at 3.0 V, 175 s at 3.3 V |
+| `compression` | whole PA, a 1 dB scout staircase, then a staircase in 0.5 dB steps to IP1dB + 4 dB with each level held until SelA settles, then a packet start at IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v`, `tap_droop_pct`, `sela_share_ip1db`, `sela_drift_mv` | 479 s at 3.0 V, 415 to 590 s over the corners |
 | `sparam` | core only from 10 MHz, four ports as its only terminations, SelA at rest and at V2 | `k_min`, `delta_max`, `f_k_min_*`, `f_stable_down_to_*` | not recorded |
 | `turnon` | adaptive bias cell, divider and cell A, 0.1 dB/ns ramp | `pin_dbm` | not recorded |
 | `quiescent` | whole PA, supply ramp, no drive, 1.5 us | `pdc_mw`, `settle_pct` and each block's current | not recorded |
-| `backoff` | whole PA, adaptive against cell A forced on | `pae_gain_pct` | 134 s |
-| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 40 s |
-| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | 333 s |
+| `backoff` | whole PA, three staircases: adaptive, cell A forced on, cell A held off | `pae_gain_pct`, `ocp1db_gain_db`, `idd_forced_extra_ma`, `sela_share_backoff`, `sela_drift_mv` | 543 s |
+| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 78 s |
+| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | 405 s |
 
-CPU times are the benches' own `cpu_s` figures in the extracted run above, on an 8-core machine
-with every corner running at once, so they include contention. In that run of `.ci/run`, from a
-clean clone on this 8-core machine, the spec check of `signoff/huerta_pa.toml` took 871 s and
-its faults check 629 s (the model bench at five corners on the patched copy, and the function
-bench), and the whole of CI took 31.5 minutes of wall time and 159 minutes of user CPU. On 2
-cores it would take about 80 minutes; that is an estimate, not a run. The specification aims CI at
-30 minutes; this run took 1.5 minutes longer.
+CPU times are the benches' own `cpu_s` figures in the CI run above, on an 8-core machine
+with every corner and every configuration running at once, so they include contention. In that
+run of `.ci/run` from a clean clone on an 8-core machine, the four configurations took 2770 s
+(huerta_pa, 13658 CPU-s, of which its faults check took 725 s after its spec check), 982 s
+(pa_cell_a), 337 s (pa_adaptive_bias) and 134 s (pa_cell_b), and the whole of CI took 47.6
+minutes of wall time. That is over the 25 minutes aimed at. 2316 CPU-s of it were a second set
+of five compression runs at each corner's own supply for `adaptive_range`, which is now judged
+from the same runs as the other compression rows.
 
 ## Layout of the repository
 
