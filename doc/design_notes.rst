@@ -384,7 +384,7 @@ of 14 levels held 80 cycles each.
      - 4 um
      - +1.87
      - 0.70
-   * - kept
+   * - 4
      - 1.12
      - 3.5 um
      - +1.78
@@ -392,18 +392,24 @@ of 14 levels held 80 cycles each.
 
 Attempt 1 turned cell A on too early, and the gain expanded past the 1.4 dB margin. Attempt
 3 met the stretch row on the schematic, but at ff_hot its VB0 droop was 4.1 % and its
-flatness 1.46 dB at 3.3 V. The kept design turns on later (3.5 um coupling), feeds VB0 harder,
-and halves M2 to 500 um, since the stiff V2 gives M2 about a volt of drive. In the same run it
-drew 5.65 mA less than cell A forced on at the back-off output, and SelA was still at rest
-there. OCP1dB over cell A held off stayed at 0.46 dB, because the output saturates near
-19.4 dBm.
+flatness 1.46 dB at 3.3 V. Attempt 4 turned on later (3.5 um coupling), fed VB0 harder and
+halved M2 to 500 um, since the stiff V2 gives M2 about a volt of drive. On the drawn cells it
+turned on too late: SelA had risen through only 10 % of its span at the input 1 dB point at tt
+and 3.0 V, and 21 % at ff_cold and 3.3 V (compression bench, extracted, outside CI). The
+coupling went back to 4 um, which gave 0.91 at ff_cold and ff_hot, 3.3 V, with flatness
+1.08 dB at ff_hot.
+
+The kept design is attempt 4 with the 4 um coupling. In CI's run of 7e87e49 (back-off bench,
+tt, 3.0 V, extracted) it saves 2.02 PAE points and 5.04 mA against cell A forced on at 12.81 dBm
+out, where SelA is still at rest, and adds 0.39 dB of OCP1dB over cell A held off (18.81
+against 18.43 dBm), because the output saturates near 19.5 dBm. The stretch row is met.
 
 One attempt was made at a higher saturated output. The output series capacitors were cut to
 36.25 um and the shunt capacitor raised to 25.70 um, which moves the drain load from 111 ohm
 to 90 ohm differential. In the same kind of run the output at +12 dBm rose from 19.40 dBm to
 19.84 dBm and OCP1dB from 18.79 dBm to 19.46 dBm, but the gain fell from 11.42 dB to 10.80 dB,
 the expansion grew to 1.06 dB, and the OCP1dB over cell A held off fell to 0.34 dB (held off
-19.12 dBm). The load line was kept at 111 ohm.
+19.12 dBm). These figures come from the same kind of run as attempt 4. The load line was kept at 111 ohm.
 
 Stability lost in the redraw
 ----------------------------
@@ -419,6 +425,19 @@ capacitance was involved.
 
 The drain straps now leave the cascode stripes on their own Metal3 pads up to the Metal4
 risers (cell B) and on Metal4 bars joined on Metal5 (cell A). Cell B's output-to-mid coupling
-is 100 fF a side and cell A's 34 fF, and K is 1.065 to 1.106 at the five corners with its
-minimum at 100 MHz again (sparam bench, extracted, before CI's run). Each further fF of
-output-to-mid coupling costs roughly 0.01 to 0.02 of K at ss_cold.
+is 100 fF a side and cell A's 34 fF. In CI's run of 7e87e49 K is 1.051 (ff_cold) to 1.087
+(ss_hot) with its minimum at 100 MHz again. Each further fF of output-to-mid coupling costs
+roughly 0.01 to 0.02 of K at ss_cold, so the drain wiring of a later assembly must stay off
+the mid nodes too. The cascode-gate to mid-node coupling (cell B 60 fF, cell A 23 fF a side)
+stays above the earlier drawings' 20 and 5 fF; scaling it down on cell A lowered K slightly,
+so it was left.
+
+Gate-drain stress at a packet start
+-----------------------------------
+
+In CI's run of 7e87e49 the peak \|Vgd\| is 3.55 V on a cell B input device at a packet start,
+ff_hot and 3.3 V, against 3.46 V in its staircase and 3.44 V in the run before the taps and
+cells changed. It meets the 3.6 V limit but sits 0.1 V inside the 0.15 V margin aimed at. The
+schematic of the same circuit gave 3.46 V there, so most of the rise comes with the redrawn
+cells. Not yet fixed; lowering VG2 at fast process would move it onto the cascode's \|Vds\|,
+which peaks at 3.35 V at ss_cold.
