@@ -436,8 +436,8 @@ Gate-drain stress at a packet start
 -----------------------------------
 
 In CI's run of 7e87e49 the peak \|Vgd\| is 3.55 V on a cell B input device at a packet start,
-ff_hot and 3.3 V, against 3.46 V in its staircase and 3.44 V in the run before the taps and
+ff_hot and 3.3 V, against 3.46 V in its staircase and 3.42 V in the run before the taps and
 cells changed. It meets the 3.6 V limit but sits 0.1 V inside the 0.15 V margin aimed at. The
-schematic of the same circuit gave 3.46 V there, so most of the rise comes with the redrawn
+schematic with the 3.5 um coupling gave 3.46 V there, so most of the rise comes with the redrawn
 cells. Not yet fixed; lowering VG2 at fast process would move it onto the cascode's \|Vds\|,
 which peaks at 3.35 V at ss_cold.
