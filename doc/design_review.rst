@@ -6,6 +6,10 @@ the locked limits and working concrete cases by hand. A second reading of the pl
 four cases (R1 to R4). One more fault (S1) was found by simulation while the first-cut
 transistors were brought up. The first cut was then reviewed by reading its netlists and
 benches and by runs outside CI (RV1 to RV6), and the updated plan once more (RV7 to RV10).
+The drawn cells and the plan for the modes were reviewed in turn (RV11 to RV18, M1 to M5). The
+table covers RV11 to RV16, RV18, M1, M3 and M4, which the stiff taps, the back-off payoff and the
+redrawn cells answer; RV17, M2 and M5 belong to the core assembly and the modes, which are not
+built yet. S2 was found in CI's run after the redraw.
 The table keeps each failing case, its fix and what covers it now. "Row" means a row of ``signoff/huerta_pa.toml`` or of the locked limits that it
 includes, judged by ``signoff run`` in CI.
 
@@ -228,6 +232,90 @@ includes, judged by ``signoff run`` in CI.
        cell A's cascode at a packet start. OCP1dB 17.9 dBm, K 1.084, flatness 1.07 dB at worst.
      - Schematic runs of function, compression and sparam from a scratch configuration, not
        kept as rows.
+   * - RV11
+     - V2 falls from 0.870 V to 0.741 V under drive (tt, 3.0 V), because the adaptive path draws
+       more than the V2 tap's own bias current, and SelA rises through 48 % of its rest span.
+       ``adaptive_range`` read 0.83 because it divided by the sagging V2.
+     - serious
+     - V2 from a source follower with a replica and a 16:1 mirror sink, VB0 fed 0.8 mA into
+       4000 um, a 3.6 kohm SelA return and a 2 um discharge device (doc/design_notes.rst, "Bias
+       taps that sagged under drive"). ``adaptive_range`` takes SelA's share against the rest
+       values of V2 and VB0.
+     - Row ``tap_droop`` (at most 3 %, both supplies, every corner): 2.50 % worst (ff_hot, 3.3 V). Row
+       ``adaptive_range`` against rest values: 0.865 worst (tt). In CI's run of 7e87e49.
+   * - RV12
+     - The back-off bench's forced state tied SelA to V2 through 1 milliohm and dragged V2 to
+       0.79 V, so it compared against a weaker state than it names.
+     - serious for the stretch row
+     - The forced state ties M2's gate G2 to VSS, the held-off state ties G2 to V2, and the
+       bench runs three staircases.
+     - The back-off bench prints each state's OCP1dB, ``pae_gain_pct``, ``ocp1db_gain_db``,
+       ``idd_forced_extra_ma`` and ``sela_share_backoff``: OCP1dB 18.81 dBm adaptive, 17.35 dBm forced, 18.43 dBm held off, 2.02 points, 0.39 dB, 5.04 mA and a share of -0.009 at tt in CI's run.
+   * - RV13
+     - The power cells' straps were sized for currents 1.7 times lower than measured at 3.3 V,
+       and drain stripes and cell A's mid-node necks were left out.
+     - serious for lifetime
+     - Both cells redrawn with straps, via rows and stripes sized for the measured currents,
+       which each script states (cell B 147 mA peak, 35.5 mA average, 56.6 mA RMS a side and
+       16 mA RMS into the cascode-gate capacitors of a side; cell A measured again with V2 on
+       its follower tap, 27.3 mA peak, 10.7 mA average, 14.1 mA RMS a side).
+     - Read from the layout scripts against the currents of sense-source runs at tt, 3.3 V and
+       IP1dB + 3 dB, outside CI. Not checked in CI.
+   * - RV14
+     - OUTP carried 4.0 % more extracted capacitance than OUTN in cell B, INP against INN
+       -2.5 %, cell A's GP against GN -4.1 %.
+     - moderate
+     - P and N tracks at equal heights and lengths, crossing at the axis.
+     - Extracted capacitance, read from the merged netlists: cell B OUTP/OUTN +0.20 %, INP/INN +0.12 %, G2P/G2N -0.88 %; cell A OUTP/OUTN -0.45 %, INP/INN 0.00 %, GP/GN +0.18 %, G2P/G2N +0.38 %.
+       Not checked in CI.
+   * - RV15
+     - Cell B's gates were contacted at one end while the kit's card fixes ngcon at 2.
+     - moderate
+     - Every power-device gate is contacted at both ends.
+     - Read from the layout scripts; LVS of both cells.
+   * - RV16
+     - The detector row of the adaptive bias cell had no dummies.
+     - minor
+     - Row D A B B A D.
+     - LVS of the adaptive bias cell; turn-on sigma 0.090 dB at ss_cold in CI's run.
+   * - RV18
+     - Staircase levels held 30 to 36 cycles left SelA moving by up to 58 mV with a stiff V2, so
+       the flatness row could pass a design that fails it.
+     - serious
+     - Each level is held until SelA's drift over its window is under 2 mV, or the bench fails.
+       A short scout staircase sets each level's dwell, and levels that still drift are run again
+       four times longer.
+     - The compression and back-off benches print ``sela_drift_mv`` and ``settle_runs``: at most
+       1.72 mV (back-off) and 1.63 mV (compression) in CI's run. tests/test_benches.py covers the dwell planning and the reruns.
+   * - S2
+     - The redraw for RV13 and RV14 laid drain metal over the mid-node stripes, and CI's run gave
+       differential K of 0.13 at ss_cold, with the minimum at 6 to 7.5 GHz.
+     - serious
+     - Drain straps kept off the mid-node stripes (doc/design_notes.rst, "Stability lost in the
+       redraw").
+     - Row ``stability_k``: 1.051 (ff_cold) to 1.087 (ss_hot) in CI's run.
+   * - M1
+     - Feeding V2 and VB0 five times their load would take the quiescent power at 3.3 V to about
+       61 mW.
+     - serious
+     - The V2 tap is buffered by a follower (about 0.85 mA) and the VB0 tap's load lightened by
+       the longer return and the narrower discharge device (VB0 at 0.8 mA).
+     - Row ``quiescent`` in the adaptive mode: 55.2 mW at tt, 3.3 V, in CI's run of 7e87e49. The HG idle power belongs to the
+       modes bench, which is not built yet.
+   * - M3
+     - The payoff bound of PAE times forced cell A's share of the supply current overstated the
+       saving about eightfold.
+     - moderate, stretch row
+     - Attempts sized from the supply-current difference at equal output in short staircases,
+       with a stiff and higher V2 and a later turn-on; three attempts and a load-line attempt are
+       recorded in doc/design_notes.rst ("Back-off payoff").
+     - The back-off bench at tt: 2.02 points over cell A forced on, 0.39 dB of OCP1dB over cell A held off in CI's run.
+   * - M4
+     - A modes bench under drive at every corner would have put CI past 25 minutes.
+     - moderate
+     - Configurations run side by side, the compression staircase planned from a scout run,
+       shorter dwells where SelA does not move, and a cheaper model bench.
+     - CI's wall time, printed by .ci/run for each configuration: 47.6 minutes for CI's run of 7e87e49, over the 25 minutes aimed at; still open.
 
 Stability with SelA at V2 and in common mode is run by the sparam bench in both SelA states.
 Common-mode K is printed (``k_cm_min``) and not judged.
