@@ -259,7 +259,10 @@ run of `.ci/run` from a clean clone on an 8-core machine, the four configuration
 (pa_cell_a), 337 s (pa_adaptive_bias) and 134 s (pa_cell_b), and the whole of CI took 47.6
 minutes of wall time. That is over the 25 minutes aimed at. 2316 CPU-s of it were a second set
 of five compression runs at each corner's own supply for `adaptive_range`, which is now judged
-from the same runs as the other compression rows.
+from the same runs as the other compression rows. The next run of `.ci/run`, of commit b7de9c6 on
+the same machine, took 38.9 minutes (huerta_pa 2252 s and 10322 CPU-s, with spec 1634 s and
+faults 617 s), still over the aim. The model bench rerun at five corners by the planted output
+match fault comes after the spec check and is the largest single item left on that path.
 
 ## Layout of the repository
 
