@@ -341,10 +341,13 @@ Levels read before SelA settled
 With V2 stiff and higher, SelA takes longer to reach its level, and 30 cycles a level left it
 moving by tens of millivolts at the turn-on step, which reads the flatness low. Each level of
 the compression and back-off staircases is now checked for SelA's drift over its measured
-window. A staircase with any level over 2 mV is run again with the drifting levels held four
-times longer, at most three runs, and the bench fails if a level still drifts. The rerun stops
-one level past IP1dB + 3 dB, because the figures are read below that. Levels below cell A's
-turn-on keep the base dwell.
+window. A short scout staircase in 1 dB steps runs first, and each level of the measured
+staircase is held 30, 60 or 120 cycles by the drift the scout saw there, and 16 cycles past the
+scout's IP1dB. A staircase with any level still over 2 mV is run again with the drifting levels
+held four times longer, at most three runs, and the bench fails if a level still drifts. The
+rerun stops one level past IP1dB + 3 dB, because the figures are read below that. Against the
+fixed 30-cycle staircase on the same netlists the plan moved no figure by more than 0.01 dB,
+0.06 PAE points or 0.007 V, and cut the bench from 546 to 312 CPU-s at tt run alone.
 
 Back-off payoff
 ---------------
