@@ -225,8 +225,7 @@ rect m2 [expr {$xc - 7.5}] [expr {$g2_upper + 1.0}] [expr {$xc - 2.0}] [expr {$g
 rect via2 [expr {$xc - 7.4}] [expr {$g2_upper + 0.3}] [expr {$xc - 2.1}] [expr {$g2_upper + 5.7}]
 rect via2 [expr {$xc + 2.1}] [expr {$g2_lower + 0.3}] [expr {$xc + 2.85}] [expr {$g2_lower + 5.7}]
 
-# Upper tracks widened to 9 um from the riser to column 8, and kept at 6 um beside the jog,
-# where they carry four columns, so that G2P to G2N coupling does not rise
+# Widening of the upper tracks, stopped short of the jog to hold G2P to G2N coupling
 pair m3 $riser_left [expr {$g2_upper + 6.0}] [expr {$xc - 5.5}] $g2_top
 
 # DRAINS
