@@ -294,6 +294,11 @@ includes, judged by ``signoff run`` in CI.
      - Drain straps kept off the mid-node stripes (doc/design_notes.rst, "Stability lost in the
        redraw").
      - Row ``stability_k``: 1.051 (ff_cold) to 1.087 (ss_hot) in CI's run.
+   * - S3
+     - ``release_attack`` was described as a burst at the input 1 dB point, but its bench drives the gates harder, so SelA rises faster than in the PA.
+     - minor
+     - The row states the bench's drive.
+     - Row ``release_attack``.
    * - M1
      - Feeding V2 and VB0 five times their load would take the quiescent power at 3.3 V to about
        61 mW.

@@ -1,4 +1,4 @@
-"""SelA attack and release of the adaptive bias cell on a burst at the input 1 dB point."""
+"""SelA attack and release of the adaptive bias cell on a +10 dBm burst."""
 
 import argparse
 import os
@@ -12,7 +12,7 @@ from . import hierarchy, spectrum, wrdata
 from .benches import PERIOD, _child_cpu, _compose, _netlist_text, _run_ngspice, figure, open_circuit_amplitude, pwl_line
 
 SOURCE_OHMS = 200.0  # differential, as in the turn-on bench
-BURST_DBM = 10.0  # about the input 1 dB point at typical
+BURST_DBM = 10.0  # available from SOURCE_OHMS, a harder gate swing than the PA's input 1 dB point
 RAMP_CYCLES = 2
 REST_NS = 30.0
 BURST_NS = 200.0

@@ -79,7 +79,7 @@ The project's own rows, from the same run:
 | `adaptive_rest`, SelA's departure from VB0 at -10 dBm, share of its span | at most 0.1 | 0.0028, ss_cold |
 | `adaptive_range`, SelA's travel at the input 1 dB point, share of rest V2 less rest VB0 | at least 0.8 | 0.865, tt |
 | `tap_droop`, worse departure of V2 or VB0 from rest, up to IP1dB + 3 dB | at most 3 % | 2.50 %, ff_hot 3.3 V |
-| `release_attack`, burst start to 90 % of SelA's rise | at most 20 ns | 5.3 ns, ss_hot |
+| `release_attack`, start of a +10 dBm burst from a 200 ohm differential source at the bias cell's inputs to 90 % of SelA's rise (a harder swing on the gates than the PA's input 1 dB point, where the attack is slower) | at most 20 ns | 5.3 ns, ss_hot |
 | `release_decay`, burst end to 10 % of the rise left | at most 50 ns | 44.1 ns, ss_hot |
 | `sparam_bias_shift`, core current with the ports against without | at most 5 % | 4.5e-8 %, ss_cold |
 | `quiescent_settled`, supply current change over the last two windows | at most 1 % | 0.32 %, ss_cold |
