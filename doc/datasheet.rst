@@ -18,7 +18,7 @@ Block diagram
                   CT = VPOL       |  (gates at VPOL)           |                1.8 pF a side)     cap_cmim)      CT = VSS           | switch
                                   +--cap_cmim--> cell A -------+                                                                cap_cmim
                                   |  (gates at SelA)           |
-                                  +----- feedback (rppd + cap_cmim, each drain to its own gate; 2 kohm across the drains)
+                                  +----- feedback (rppd + cap_cmim, each drain to its own gate; 1.6 kohm across the drains)
                                   |
                                   +--cap_cmim--> adaptive bias --> SelA
                                                   ^ V1 V2 VB0

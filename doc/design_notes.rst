@@ -444,3 +444,37 @@ cells changed. It meets the 3.6 V limit but sits 0.1 V inside the 0.15 V margin 
 schematic with the 3.5 um coupling gave 3.46 V there, so most of the rise comes with the redrawn
 cells. Not yet fixed; lowering VG2 at fast process would move it onto the cascode's \|Vds\|,
 which peaks at 3.35 V at ss_cold.
+
+Stability at fast devices with worst-case passives
+--------------------------------------------------
+
+The limits' corners pair fast devices with best-case passives only. The sparam bench on the
+extracted cells at ff, -40 C and worst-case rppd and MIM, with cell A on, read K of 0.939 at
+6.68 GHz (3.3 V) and 0.991 at 6.31 GHz (3.0 V), and 0.971 at 27 C and 1.013 at 85 C (3.3 V).
+There the core's differential output reflection reaches 0.97, so the drain resistor is nearly
+all of its output loss. Worst-case rppd raises it from 1.96 to 2.15 kohm at -40 C. With the
+other passive typical, worst-case rppd alone gave 1.000 at 6.68 GHz and worst-case MIM alone
+1.017 at 7.08 GHz, and the pair took K under 1.
+The case is now a row of its own, ``signoff/huerta_pa_crossing.toml``.
+
+Three changes to the feedback cell were run (sparam bench at the crossing, 3.3 V; gain, PAE and
+OCP1dB from the compression bench at tt, 3.0 V; EVM from the model bench at ss_cold; all with
+the drawn cells extracted, outside CI):
+
+=====================================  ==========  ========  ==========  ==========  ==========
+Drain resistor                         Least K     K at      Gain (dB)   PAE (%)     EVM (dB)
+                                       crossing    ff_cold
+=====================================  ==========  ========  ==========  ==========  ==========
+2 um by 15 um, before                  0.939       1.051     10.75       29.00       -24.49
+2 um by 15 um with an RC damper        1.054       1.051     not run     not run     not run
+2 um by 12 um, kept                    1.065       1.063     10.65       28.56       -24.56
+2 um by 11 um                          1.070       1.068     10.61       28.37       -24.60
+=====================================  ==========  ========  ==========  ==========  ==========
+
+The damper was a cap_cmim of 4 to 8 um square between two rppd halves of 2 um by 4 to 8 um,
+across the drains beside the old resistor. It lifted K at 6.68 GHz, but the least K stayed at
+100 MHz, where the capacitor adds no loss, and the core's differential gain between the bench's
+ports at 2.45 GHz fell by 0.20 to 0.56 dB, against 0.09 dB with the 12 um resistor. The 12 um
+resistor (1.59 kohm at tt, 1.73 kohm worst-case at -40 C) moves the least K back to 100 MHz at
+every corner and crossing, and K at 6.68 GHz at the crossing is 1.105. OCP1dB at tt moved by
+0.01 dB. The 11 um resistor gave little more K for 0.05 dB more gain.

@@ -155,11 +155,12 @@ includes, judged by ``signoff run`` in CI.
      - Least differential K 1.009 at ff_cold, 100 MHz, SelA forced. Extraction can take it
        under 1.
      - serious
-     - 2 kohm rppd across the drains in the feedback cell (doc/design_notes.rst, "Stability
-       margin"). The sparam bench sweeps from 10 MHz and prints where the least K sits and how
-       far down K stays above 1.
+     - rppd across the drains in the feedback cell, now 1.6 kohm (doc/design_notes.rst,
+       "Stability margin"). The sparam bench sweeps from 10 MHz and prints where the least K
+       sits and how far down K stays above 1.
      - Rows stability_k and stability_delta at every corner on the extracted power cells. On
-       the schematic the least K is 1.067 (ff_cold), and K stays above 1 down to 18 to 28 MHz.
+       the schematic (sparam bench at the five corners, outside CI) the least K is 1.064
+       (ff_cold), and K stays above 1 down to 11 to 35 MHz.
    * - RV4
      - Flatness set by expansion, 1.30 dB at fast process, 85 C, 3.0 V.
      - moderate
@@ -224,14 +225,15 @@ includes, judged by ``signoff run`` in CI.
        (``evm_static_sela_db``) beside the EVM with its lags (``evm_db``): -25.8 dB (ss_cold) to
        -26.7 dB (tt) with the lags, within 0.11 dB of the settled figure at every corner.
    * - X1
-     - Crossings of passives against transistors, run once outside CI: slow devices with
-       best-case passives at -40 C and fast devices with worst-case passives at 85 C, 3.0 V,
-       with compression at 3.0 and 3.3 V.
-     - none found
-     - Every row met. The closest case is 3.44 V \|Vds\| at the fast crossing and 3.3 V, on
-       cell A's cascode at a packet start. OCP1dB 17.9 dBm, K 1.084, flatness 1.07 dB at worst.
-     - Schematic runs of function, compression and sparam from a scratch configuration, not
-       kept as rows.
+     - Crossings of passives against transistors, run outside CI. At fast devices with
+       worst-case passives, -40 C and 3.3 V, with cell A on, K was 0.939 at 6.68 GHz.
+     - serious
+     - Drain resistor of 1.6 kohm (doc/design_notes.rst, "Stability at fast devices with
+       worst-case passives").
+     - Rows ``stability_k_crossing`` and ``stability_delta_crossing`` of
+       ``signoff/huerta_pa_crossing.toml``. Function, compression and sparam there, at fast
+       devices with worst-case passives at 85 C and at slow devices with best-case passives at
+       -40 C (extracted cells, outside CI): every row met, least K 1.065, flatness 1.39 dB.
    * - RV11
      - V2 falls from 0.870 V to 0.741 V under drive (tt, 3.0 V), because the adaptive path draws
        more than the V2 tap's own bias current, and SelA rises through 48 % of its rest span.

@@ -60,17 +60,16 @@ l=60u
 m=1
 spiceprefix=X
 }
-T {2 kohm across the drains. It loads the differential
+T {1.6 kohm across the drains. It loads the differential
 mode enough to hold K at least 1.05 from 100 MHz up,
-where the cascode has almost no loss, for about
-0.5 dB of gain.} -60 150 0 0 0.3 0.3 {}
+also with fast devices and worst-case passives at -40 C.} -60 150 0 0 0.3 0.3 {}
 N 0 310 0 280 {lab=OUTP}
 C {lab_pin.sym} 0 280 1 0 {name=l9 sig_type=std_logic lab=OUTP}
 N 0 370 0 400 {lab=OUTN}
 C {lab_pin.sym} 0 400 3 0 {name=l10 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=RD
 w=2u
-l=15u
+l=12u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -119,5 +119,5 @@ XR1 OUTP FP VSS rppd w=2u l=40u m=1 b=0
 XC1 FP INP cap_cmim w=60u l=60u m=1
 XR2 OUTN FN VSS rppd w=2u l=40u m=1 b=0
 XC2 FN INN cap_cmim w=60u l=60u m=1
-XRD OUTP OUTN VSS rppd w=2u l=15u m=1 b=0
+XRD OUTP OUTN VSS rppd w=2u l=12u m=1 b=0
 .ends

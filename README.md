@@ -18,7 +18,7 @@ Power Amplifier with Adaptive Bias for Short-Range Low-Power Applications" (Sect
                CT = VPOL       |  (gates at VPOL)           |                1.8 pF a side)     cap_cmim)      CT = VSS           | switch
                                +--cap_cmim--> cell A -------+                                                                cap_cmim
                                |  (gates at SelA)           |
-                               +----- feedback (rppd + cap_cmim, each drain to its own gate; 2 kohm across the drains)
+                               +----- feedback (rppd + cap_cmim, each drain to its own gate; 1.6 kohm across the drains)
                                |
                                +--cap_cmim--> adaptive bias --> SelA
                                                ^ V1 V2 VB0
@@ -29,9 +29,11 @@ Both cells' cascode gates are fed from the divider's VG2 tap through 2.6 kohm an
 cap_cmim to VSS, sized so that the gate follows 12 to 17 % of the drain swing. VG2 is four
 weak-inversion diodes under 21 kohm. It sits at VDD where the threshold is high and falls by up
 to 0.35 V at fast process and 85 C, which keeps the input devices' gate-drain voltage under
-3.6 V there. A 2 kohm rppd across the drains holds the core's differential K at 1.05 or more
-from 100 MHz up. The coils, baluns and match inductors are lumped models with a Q of 10 at
-2.45 GHz, because the kit has no inductor model for ngspice.
+3.6 V there. A 1.6 kohm rppd across the drains holds the core's differential K at 1.05 or more
+from 100 MHz up, also with fast devices and worst-case passives at -40 C, a crossing that
+`signoff/huerta_pa_crossing.toml` holds as rows of its own. The coils, baluns and match
+inductors are lumped models with a Q of 10 at 2.45 GHz, because the kit has no inductor model
+for ngspice.
 
 The taps that set cell A's span are stiff. V2, cell A's full-on gate bias, comes out of a source
 follower whose gate-source drop is cancelled by a replica and a mirror, and sits near 1.12 V at
@@ -191,7 +193,9 @@ in the first cut. The feedback cell has a VSS port for the bodies of its rppd re
 `signoff` is a required tool: it runs the benches at every corner and holds each figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/pending` is
 empty: every row, cell and fault of the specification is built. A stretch row is printed with
-its figure and gates nothing.
+its figure and gates nothing. `signoff/huerta_pa_crossing.toml` holds the stability rows at a
+crossing that the locked corners leave out, fast devices with worst-case passives at -40 C, at
+3.0 and 3.3 V, on the same netlists as the whole PA's configuration.
 
 Three faults are planted, each a patch that signoff applies to a copy of the project:
 
