@@ -73,6 +73,11 @@ ff_cold  fast     3.3 V   -40 C        best case
 ff_hot   fast     3.0 V   85 C         best case
 =======  =======  ======  ===========  ==========
 
+Differential stability is also held at fast devices with worst-case passives at -40 C, at 3.0 and
+3.3 V (``signoff/huerta_pa_crossing.toml``), where the core has the least loss at 6 to 7 GHz. In
+the same run, with the drawn cells extracted, the least K there is 1.065 (3.3 V) and 1.071
+(3.0 V), and the largest \|Delta\| 0.868.
+
 Electrical characteristics
 --------------------------
 
@@ -82,8 +87,8 @@ the corners at which the row is held, and the tt value as typical. A row measure
 has one line for each. Every limit is the one locked in signoff/huerta_pa.limits.toml or set in
 signoff/huerta_pa.toml, and a stretch row is a goal rather than a requirement.
 
-The figures below come from the run made by ``.ci/run`` on a clean clone of commit 7e87e49 on
-2026-12-23, which ended in ``SIGNOFF PASS`` for every configuration.
+The figures below come from the run made by ``.ci/run`` on a clean clone of commit d827ad3 on
+2026-12-24, which ended in ``SIGNOFF PASS`` for every configuration.
 
 The source column says which netlist gave the figure:
 

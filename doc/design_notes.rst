@@ -478,3 +478,5 @@ ports at 2.45 GHz fell by 0.20 to 0.56 dB, against 0.09 dB with the 12 um resist
 resistor (1.59 kohm at tt, 1.73 kohm worst-case at -40 C) moves the least K back to 100 MHz at
 every corner and crossing, and K at 6.68 GHz at the crossing is 1.105. OCP1dB at tt moved by
 0.01 dB. The 11 um resistor gave little more K for 0.05 dB more gain.
+In CI's run of d827ad3 the crossing's rows read K of 1.065 (3.3 V) and 1.071 (3.0 V), and
+``stability_k`` 1.063 (ff_cold) to 1.105 (ss_hot).

@@ -244,7 +244,7 @@ includes, judged by ``signoff run`` in CI.
        taps that sagged under drive"). ``adaptive_range`` takes SelA's share against the rest
        values of V2 and VB0.
      - Row ``tap_droop`` (at most 3 %, both supplies, every corner): 2.50 % worst (ff_hot, 3.3 V). Row
-       ``adaptive_range`` against rest values: 0.865 worst (tt). In CI's run of 7e87e49.
+       ``adaptive_range`` against rest values: 0.877 worst (tt). In CI's run of d827ad3.
    * - RV12
      - The back-off bench's forced state tied SelA to V2 through 1 milliohm and dragged V2 to
        0.79 V, so it compared against a weaker state than it names.
@@ -252,7 +252,7 @@ includes, judged by ``signoff run`` in CI.
      - The forced state ties M2's gate G2 to VSS, the held-off state ties G2 to V2, and the
        bench runs three staircases.
      - The back-off bench prints each state's OCP1dB, ``pae_gain_pct``, ``ocp1db_gain_db``,
-       ``idd_forced_extra_ma`` and ``sela_share_backoff``: OCP1dB 18.81 dBm adaptive, 17.35 dBm forced, 18.43 dBm held off, 2.02 points, 0.39 dB, 5.04 mA and a share of -0.009 at tt in CI's run.
+       ``idd_forced_extra_ma`` and ``sela_share_backoff``: OCP1dB 18.80 dBm adaptive, 17.39 dBm forced, 18.42 dBm held off, 1.97 points, 0.37 dB, 4.96 mA and a share of -0.009 at tt in CI's run of d827ad3.
    * - RV13
      - The power cells' straps were sized for currents 1.7 times lower than measured at 3.3 V,
        and drain stripes and cell A's mid-node necks were left out.
@@ -279,7 +279,7 @@ includes, judged by ``signoff run`` in CI.
      - The detector row of the adaptive bias cell had no dummies.
      - minor
      - Row D A B B A D.
-     - LVS of the adaptive bias cell; turn-on sigma 0.090 dB at ss_cold in CI's run.
+     - LVS of the adaptive bias cell; turn-on sigma 0.090 dB at ss_cold in CI's run of d827ad3.
    * - RV18
      - Staircase levels held 30 to 36 cycles left SelA moving by up to 58 mV with a stiff V2, so
        the flatness row could pass a design that fails it.
@@ -288,14 +288,14 @@ includes, judged by ``signoff run`` in CI.
        A short scout staircase sets each level's dwell, and levels that still drift are run again
        four times longer.
      - The compression and back-off benches print ``sela_drift_mv`` and ``settle_runs``: at most
-       1.72 mV (back-off) and 1.63 mV (compression) in CI's run. tests/test_benches.py covers the dwell planning and the reruns.
+       1.73 mV (back-off) and 1.63 mV (compression) in CI's run of d827ad3. tests/test_benches.py covers the dwell planning and the reruns.
    * - S2
      - The redraw for RV13 and RV14 laid drain metal over the mid-node stripes, and CI's run gave
        differential K of 0.13 at ss_cold, with the minimum at 6 to 7.5 GHz.
      - serious
      - Drain straps kept off the mid-node stripes (doc/design_notes.rst, "Stability lost in the
        redraw").
-     - Row ``stability_k``: 1.051 (ff_cold) to 1.087 (ss_hot) in CI's run.
+     - Row ``stability_k``: 1.063 (ff_cold) to 1.105 (ss_hot) in CI's run of d827ad3.
    * - S3
      - ``release_attack`` was described as a burst at the input 1 dB point, but its bench drives the gates harder, so SelA rises faster than in the PA.
      - minor
@@ -307,7 +307,7 @@ includes, judged by ``signoff run`` in CI.
      - serious
      - The V2 tap is buffered by a follower (about 0.85 mA) and the VB0 tap's load lightened by
        the longer return and the narrower discharge device (VB0 at 0.8 mA).
-     - Row ``quiescent`` in the adaptive mode: 55.2 mW at tt, 3.3 V, in CI's run of 7e87e49. The HG idle power belongs to the
+     - Row ``quiescent`` in the adaptive mode: 55.2 mW at tt, 3.3 V, in CI's run of d827ad3. The HG idle power belongs to the
        modes bench, which is not built yet.
    * - M3
      - The payoff bound of PAE times forced cell A's share of the supply current overstated the
@@ -316,13 +316,13 @@ includes, judged by ``signoff run`` in CI.
      - Attempts sized from the supply-current difference at equal output in short staircases,
        with a stiff and higher V2 and a later turn-on; three attempts and a load-line attempt are
        recorded in doc/design_notes.rst ("Back-off payoff").
-     - The back-off bench at tt: 2.02 points over cell A forced on, 0.39 dB of OCP1dB over cell A held off in CI's run.
+     - The back-off bench at tt: 1.97 points over cell A forced on, 0.37 dB of OCP1dB over cell A held off in CI's run of d827ad3.
    * - M4
      - A modes bench under drive at every corner would have put CI past 25 minutes.
      - moderate
      - Configurations run side by side, the compression staircase planned from a scout run,
        shorter dwells where SelA does not move, and a cheaper model bench.
-     - CI's wall time, printed by .ci/run for each configuration: 47.6 minutes for CI's run of 7e87e49, over the 25 minutes aimed at; still open.
+     - CI's wall time, printed by .ci/run for each configuration: 21.8 minutes and 124.6 CPU-minutes of sign-off on 8 cores in CI's run of d827ad3, without the modes bench, which is not built yet.
 
 Stability with SelA at V2 and in common mode is run by the sparam bench in both SelA states.
 Common-mode K is printed (``k_cm_min``) and not judged.

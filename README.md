@@ -46,8 +46,8 @@ divider and the feedback network are not drawn yet and are simulated as schemati
 
 ## Results
 
-The figures below come from the run made by `.ci/run` on a clean clone of commit 7e87e49 on
-2026-12-23 (`signoff run signoff/huerta_pa.toml`, every configuration `SIGNOFF PASS`), over the
+The figures below come from the run made by `.ci/run` on a clean clone of commit d827ad3 on
+2026-12-24 (`signoff run signoff/huerta_pa.toml`, every configuration `SIGNOFF PASS`), over the
 corners tt (3.0 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.3 V, -40 C)
 and ff_hot (3.0 V, 85 C), with the supply set as the row states. Cell B, cell A and the adaptive
 bias cell come from Magic's extraction with their fingers merged (see below), the divider and
@@ -58,28 +58,28 @@ every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst value, extracted | Status |
 |---|---|---|---|
-| Gain at -10 dBm, typical (`function_typical`) | at least 7 dB | 10.75 dB, tt | met |
-| Gain at -10 dBm (`function`) | at least 7 dB | 8.80 dB, ss_hot | met |
-| OCP1dB into 50 ohm, 3.0 V | at least 15 dBm | 18.09 dBm, ss_hot | met |
-| Small-signal gain, 3.0 and 3.3 V | at least 7 dB | 8.80 dB, ss_hot 3.0 V | met |
-| Gain flatness, -10 dBm to OCP1dB | at most 1.5 dB | 1.18 dB, ff_cold 3.0 V | met |
-| PAE at OCP1dB | at least 12 % | 23.0 %, ss_hot 3.0 V | met |
-| Peak \|Vds\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.35 V, ss_cold | met |
+| Gain at -10 dBm, typical (`function_typical`) | at least 7 dB | 10.65 dB, tt | met |
+| Gain at -10 dBm (`function`) | at least 7 dB | 8.72 dB, ss_hot | met |
+| OCP1dB into 50 ohm, 3.0 V | at least 15 dBm | 18.07 dBm, ss_hot | met |
+| Small-signal gain, 3.0 and 3.3 V | at least 7 dB | 8.72 dB, ss_hot 3.0 V | met |
+| Gain flatness, -10 dBm to OCP1dB | at most 1.5 dB | 1.20 dB, ff_cold 3.0 V | met |
+| PAE at OCP1dB | at least 12 % | 22.7 %, ss_hot 3.0 V | met |
+| Peak \|Vds\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.33 V, ss_cold | met |
 | Peak \|Vgd\|, 3.3 V, IP1dB + 3 dB | at most 3.6 V | 3.55 V, ff_hot | met |
-| Differential K, 0.1 to 10 GHz | above 1 | 1.051, ff_cold | met |
-| Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.870, ss_cold | met |
+| Differential K, 0.1 to 10 GHz | above 1 | 1.063, ff_cold | met |
+| Differential \|Delta\|, 0.1 to 10 GHz | below 1 | 0.865, ss_cold | met |
 | Turn-on sigma, 30 seeds, 3.0 V | at most 1 dB | 0.090 dB, ss_cold | met |
 | Quiescent power, adaptive mode, 3.3 V, 27 C | at most 60 mW | 55.2 mW, tt | met |
-| Model OCP1dB against transistors (`model_ocp1db`) | at most 1 dB | 0.25 dB, ss_cold | met |
-| PAE gain over cell A forced on at 6 dB back-off (stretch) | at least 1.5 points | 2.02 points, tt | met |
-| Model EVM at 6 dB back-off (stretch) | at most -25 dB | -24.49 dB, ss_cold | missed |
+| Model OCP1dB against transistors (`model_ocp1db`) | at most 1 dB | 0.23 dB, ss_cold | met |
+| PAE gain over cell A forced on at 6 dB back-off (stretch) | at least 1.5 points | 1.97 points, tt | met |
+| Model EVM at 6 dB back-off (stretch) | at most -25 dB | -24.56 dB, ss_cold | missed |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst value |
 |---|---|---|
 | `adaptive_rest`, SelA's departure from VB0 at -10 dBm, share of its span | at most 0.1 | 0.0028, ss_cold |
-| `adaptive_range`, SelA's travel at the input 1 dB point, share of rest V2 less rest VB0 | at least 0.8 | 0.865, tt |
+| `adaptive_range`, SelA's travel at the input 1 dB point, share of rest V2 less rest VB0 | at least 0.8 | 0.877, tt |
 | `tap_droop`, worse departure of V2 or VB0 from rest, up to IP1dB + 3 dB | at most 3 % | 2.50 %, ff_hot 3.3 V |
 | `release_attack`, start of a +10 dBm burst from a 200 ohm differential source at the bias cell's inputs to 90 % of SelA's rise (a harder swing on the gates than the PA's input 1 dB point, where the attack is slower) | at most 20 ns | 5.3 ns, ss_hot |
 | `release_decay`, burst end to 10 % of the rise left | at most 50 ns | 44.1 ns, ss_hot |
@@ -88,19 +88,21 @@ The project's own rows, from the same run:
 | `model_knee_table`, tabled cell B current at a 0.5 V drain against a DC sweep | at most 5 % | 0.63 %, tt |
 
 The back-off bench in the same run (tt, 3.0 V, extracted) compares three states of the PA at the
-adaptive state's OCP1dB less 6 dB, 12.81 dBm out:
+adaptive state's OCP1dB less 6 dB, 12.80 dBm out:
 
-| State | OCP1dB | Gain | PAE at 12.81 dBm |
+| State | OCP1dB | Gain | PAE at 12.80 dBm |
 |---|---|---|---|
-| adaptive | 18.81 dBm | 10.75 dB | 17.16 % |
-| cell A forced on (G2 tied to VSS) | 17.35 dBm | 12.80 dB | 15.14 % |
-| cell A held off (G2 tied to V2) | 18.43 dBm | 10.75 dB | 17.16 % |
+| adaptive | 18.80 dBm | 10.65 dB | 16.93 % |
+| cell A forced on (G2 tied to VSS) | 17.39 dBm | 12.70 dB | 14.96 % |
+| cell A held off (G2 tied to V2) | 18.42 dBm | 10.65 dB | 16.93 % |
 
-The adaptive bias saves 2.02 PAE points (`pae_gain_pct`) and 5.04 mA (`idd_forced_extra_ma`)
-against cell A forced on, and adds 0.39 dB of OCP1dB over cell A held off (`ocp1db_gain_db`).
+The adaptive bias saves 1.97 PAE points (`pae_gain_pct`) and 4.96 mA (`idd_forced_extra_ma`)
+against cell A forced on, and adds 0.37 dB of OCP1dB over cell A held off (`ocp1db_gain_db`).
 SelA is still at rest at the back-off level. The peak \|Vgd\| of 3.55 V, on a cell B input
 device at a packet start at ff_hot, is within the 3.6 V limit but 0.1 V inside the 0.15 V margin
-that the design aims at, and K at ff_cold keeps 0.001 over its 1.05 aim.
+that the design aims at. K keeps 0.013 over its 1.05 aim at ff_cold, and at fast devices with
+worst-case passives, -40 C, it reads 1.065 at 3.3 V and 1.071 at 3.0 V in the same CI run
+(`signoff/huerta_pa_crossing.toml`, same netlists).
 
 ![Output power and gain against input power at tt](doc/compression_tt.png)
 
@@ -122,16 +124,16 @@ OCP1dB. From the CI run above:
 
 | Corner | Model OCP1dB | Transistors | Error | AM-PM at OCP1dB, model / transistors | Largest AM-PM difference | EVM | Noise floor | Bench CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt, 3.0 V | 18.87 dBm | 18.71 dBm | 0.16 dB | 6.2 / 7.3 deg | 5.1 deg | -25.6 dB | -159.1 dBm/Hz | 405 s |
-| ss_cold, 3.0 V | 18.86 dBm | 18.61 dBm | 0.25 dB | 11.8 / 12.4 deg | 6.4 deg | -24.5 dB | -160.2 dBm/Hz | 457 s |
-| ss_hot, 3.0 V | 18.17 dBm | 18.07 dBm | 0.10 dB | 8.1 / 11.2 deg | 7.4 deg | -26.0 dB | -160.0 dBm/Hz | 381 s |
-| ff_cold, 3.3 V | 20.71 dBm | 20.58 dBm | 0.14 dB | 2.5 / 1.7 deg | 4.2 deg | -25.8 dB | -158.9 dBm/Hz | 402 s |
-| ff_hot, 3.0 V | 19.15 dBm | 18.99 dBm | 0.16 dB | 1.0 / 4.3 deg | 6.2 deg | -25.9 dB | -159.2 dBm/Hz | 347 s |
+| tt, 3.0 V | 18.86 dBm | 18.72 dBm | 0.14 dB | 6.0 / 7.2 deg | 5.2 deg | -25.6 dB | -159.2 dBm/Hz | 221 s |
+| ss_cold, 3.0 V | 18.84 dBm | 18.61 dBm | 0.23 dB | 11.7 / 12.4 deg | 6.5 deg | -24.6 dB | -160.3 dBm/Hz | 233 s |
+| ss_hot, 3.0 V | 18.14 dBm | 18.05 dBm | 0.10 dB | 7.9 / 11.1 deg | 7.4 deg | -26.1 dB | -160.0 dBm/Hz | 209 s |
+| ff_cold, 3.3 V | 20.70 dBm | 20.56 dBm | 0.14 dB | 2.5 / 1.8 deg | 4.3 deg | -25.8 dB | -159.0 dBm/Hz | 220 s |
+| ff_hot, 3.0 V | 19.13 dBm | 18.97 dBm | 0.16 dB | 0.9 / 4.3 deg | 6.3 deg | -25.8 dB | -159.3 dBm/Hz | 212 s |
 
 The transistor figures are the bench's own staircase with the drawn cells extracted. The largest
 AM-PM difference is taken over the levels up to 1 dB past the transistors' input 1 dB point. The
 model's AM-PM is lower than the transistors' at every corner but ff_cold. The EVM at ss_cold
-misses the stretch row by 0.5 dB (it met it before the taps were made stiff); the cause was not
+misses the stretch row by 0.4 dB (it met it before the taps were made stiff); the cause was not
 isolated by a run. The noise floor is a small-signal
 estimate from `.noise` at the quiescent point. CPU times include the bench's block runs and
 contention with the other corners of the same run.
@@ -151,8 +153,8 @@ and signoff holds it to the schematic and to Magic's capacitance.
 
 | Cell | Size | MOS in schematic | Magic's devices | Merged | Configuration, row and worst value |
 |---|---|---|---|---|---|
-| `pa_cell_b` | 267.5 x 70.5 um | 32 | 256 fingers and 32 dummy fingers | 32 and one dummy | `signoff/pa_cell_b.toml`, function gain, 8.99 dB at ss_hot |
-| `pa_cell_a` | 110.0 x 81.0 um | 16 | 64 fingers and 16 dummy fingers | 16 and one dummy | `signoff/pa_cell_a.toml`, OCP1dB, 18.11 dBm at ss_hot |
+| `pa_cell_b` | 267.5 x 70.5 um | 32 | 256 fingers and 32 dummy fingers | 32 and one dummy | `signoff/pa_cell_b.toml`, function gain, 8.90 dB at ss_hot |
+| `pa_cell_a` | 110.0 x 81.0 um | 16 | 64 fingers and 16 dummy fingers | 16 and one dummy | `signoff/pa_cell_a.toml`, OCP1dB, 18.09 dBm at ss_hot |
 | `pa_adaptive_bias` | 92 x 59 um | 6 | 55 fingers | 6 | `signoff/pa_adaptive_bias.toml`, turn-on sigma, 0.090 dB at ss_cold |
 
 ![Cell B](doc/pa_cell_b_layout.png)
@@ -248,25 +250,24 @@ reduces the waveforms.
 | Bench | Circuit | Main figures | CPU time at tt |
 |---|---|---|---|
 | `function` | whole PA, -10 dBm then +9 dBm | `gain_db`, SelA at both levels | not recorded |
-| `compression` | whole PA, a 1 dB scout staircase, then a staircase in 0.5 dB steps to IP1dB + 4 dB with each level held until SelA settles, then a packet start at IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v`, `tap_droop_pct`, `sela_share_ip1db`, `sela_drift_mv` | 479 s at 3.0 V, 415 to 590 s over the corners |
+| `compression` | whole PA, a 1 dB scout staircase, then a staircase in 0.5 dB steps to IP1dB + 4 dB with each level held until SelA settles, then a packet start at IP1dB + 3 dB | `ocp1db_dbm`, `gain_db`, `gain_flatness_db`, `pae_pct`, `vds_peak_v`, `vgd_peak_v`, `stack_sum_v`, `tap_droop_pct`, `sela_share_ip1db`, `sela_drift_mv` | 233 s at 3.0 V, 233 to 299 s over the corners |
 | `sparam` | core only from 10 MHz, four ports as its only terminations, SelA at rest and at V2 | `k_min`, `delta_max`, `f_k_min_*`, `f_stable_down_to_*` | not recorded |
 | `turnon` | adaptive bias cell, divider and cell A, 0.1 dB/ns ramp | `pin_dbm` | not recorded |
 | `quiescent` | whole PA, supply ramp, no drive, 1.5 us | `pdc_mw`, `settle_pct` and each block's current | not recorded |
-| `backoff` | whole PA, three staircases: adaptive, cell A forced on, cell A held off | `pae_gain_pct`, `ocp1db_gain_db`, `idd_forced_extra_ma`, `sela_share_backoff`, `sela_drift_mv` | 543 s |
-| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 78 s |
-| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | 405 s |
+| `backoff` | whole PA, three staircases: adaptive, cell A forced on, cell A held off | `pae_gain_pct`, `ocp1db_gain_db`, `idd_forced_extra_ma`, `sela_share_backoff`, `sela_drift_mv` | 308 s |
+| `release` | adaptive bias cell, divider and cell A, +10 dBm burst and release | `sela_attack_ns`, `sela_decay_ns`, `m3_peak_ua` | 42 s |
+| `model` | block runs for the behavioural model, a 12-level transistor staircase, then the model | `ocp1db_error_db`, `ampm_error_deg`, `evm_db`, `noise_floor_dbm_hz` | 221 s |
 
 CPU times are the benches' own `cpu_s` figures in the CI run above, on an 8-core machine
 with every corner and every configuration running at once, so they include contention. In that
-run of `.ci/run` from a clean clone on an 8-core machine, the four configurations took 2770 s
-(huerta_pa, 13658 CPU-s, of which its faults check took 725 s after its spec check), 982 s
-(pa_cell_a), 337 s (pa_adaptive_bias) and 134 s (pa_cell_b), and the whole of CI took 47.6
-minutes of wall time. That is over the 25 minutes aimed at. 2316 CPU-s of it were a second set
-of five compression runs at each corner's own supply for `adaptive_range`, which is now judged
-from the same runs as the other compression rows. The next run of `.ci/run`, of commit b7de9c6 on
-the same machine, took 38.9 minutes (huerta_pa 2252 s and 10322 CPU-s, with spec 1634 s and
-faults 617 s), still over the aim. The model bench rerun at five corners by the planted output
-match fault comes after the spec check and is the largest single item left on that path.
+run of `.ci/run` from a clean clone, the five configurations took 1259 s (huerta_pa, 5790
+CPU-s, of which its spec check took 876 s and its faults check 382 s), 447 s (pa_cell_a, 1145
+CPU-s), 168 s (pa_adaptive_bias, 454 CPU-s), 58 s (pa_cell_b, 79 CPU-s) and 19 s
+(huerta_pa_crossing, 7 CPU-s). The whole of CI took 21.8 minutes of wall time, and sign-off
+124.6 CPU-minutes, within the 25 minutes and 150 CPU-minutes aimed at. The run of b7de9c6, with
+the same benches on a machine of the same size, had taken 38.9 minutes and 10322 CPU-s for
+huerta_pa alone; the cause of the difference was not isolated. On a machine with 2 cores the
+same CPU time would take about an hour.
 
 ## Layout of the repository
 
