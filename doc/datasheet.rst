@@ -75,8 +75,8 @@ ff_hot   fast     3.0 V   85 C         best case
 
 Differential stability is also held at fast devices with worst-case passives at -40 C, at 3.0 and
 3.3 V (``signoff/huerta_pa_crossing.toml``), where the core has the least loss at 6 to 7 GHz. In
-the same run, with the drawn cells extracted, the least K there is 1.065 (3.3 V) and 1.071
-(3.0 V), and the largest \|Delta\| 0.868.
+the run of ``.ci/run`` named below, with the drawn cells extracted, the least K there is 1.065
+(3.3 V) and 1.071 (3.0 V), and the largest \|Delta\| 0.868.
 
 Electrical characteristics
 --------------------------
