@@ -30,10 +30,9 @@ cap_cmim to VSS, sized so that the gate follows 12 to 17 % of the drain swing. V
 weak-inversion diodes under 21 kohm. It sits at VDD where the threshold is high and falls by up
 to 0.35 V at fast process and 85 C, which keeps the input devices' gate-drain voltage under
 3.6 V there. A 1.6 kohm rppd across the drains holds the core's differential K at 1.05 or more
-from 100 MHz up, also with fast devices and worst-case passives at -40 C, a crossing that
-`signoff/huerta_pa_crossing.toml` holds as rows of its own. The coils, baluns and match
-inductors are lumped models with a Q of 10 at 2.45 GHz, because the kit has no inductor model
-for ngspice.
+from 100 MHz up, also with fast devices and worst-case passives at -40 C. The coils, baluns and
+match inductors are lumped models with a Q of 10 at 2.45 GHz, because the kit has no inductor
+model for ngspice.
 
 The taps that set cell A's span are stiff. V2, cell A's full-on gate bias, comes out of a source
 follower whose gate-source drop is cancelled by a replica and a mirror, and sits near 1.12 V at
@@ -102,7 +101,7 @@ SelA is still at rest at the back-off level. The peak \|Vgd\| of 3.55 V, on a ce
 device at a packet start at ff_hot, is within the 3.6 V limit but 0.1 V inside the 0.15 V margin
 that the design aims at. K keeps 0.013 over its 1.05 aim at ff_cold, and at fast devices with
 worst-case passives, -40 C, it reads 1.065 at 3.3 V and 1.071 at 3.0 V in the same CI run
-(`signoff/huerta_pa_crossing.toml`, same netlists).
+(`signoff/huerta_pa_crossing.toml`).
 
 ![Output power and gain against input power at tt](doc/compression_tt.png)
 
